@@ -1,0 +1,58 @@
+CONFIG  := signoff/babra.toml
+CORNER  ?= tt_1v00_27
+PYTHON  ?= python3
+STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+BENCHES := startup stab settle radix thd noise cmpos adc
+
+.PHONY: all seq seq-update seq-test unit test sim layout cal model-check sndr clean
+
+all: seq
+
+# SEQUENCER NETLIST
+build/seq/stdcell.lib: $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+	mkdir -p build/seq
+	cp $< $@
+
+build/seq/babra_seq.json: rtl/babra_seq.sv syn/babra_seq.ys build/seq/stdcell.lib
+	TMPDIR=/tmp yosys -q -l build/seq/yosys.log syn/babra_seq.ys
+
+build/seq/babra_seq.spice: build/seq/babra_seq.json syn/spice_netlist.py
+	$(PYTHON) syn/spice_netlist.py $< $@
+
+seq: build/seq/babra_seq.spice
+
+# the committed netlist is what the benches simulate; signoff checks that it equals the rebuilt one
+seq-update: build/seq/babra_seq.spice
+	cp $< spice/babra_seq.spice
+
+# RTL and gate netlist against the same self-checking testbench
+seq-test: build/seq/babra_seq.json
+	iverilog -g2012 -o build/seq/rtl.vvp rtl/babra_seq.sv tests/seq/babra_seq_tb.sv
+	vvp -n build/seq/rtl.vvp | tee build/seq/rtl.log
+	grep -q "^seq_failures = 0$$" build/seq/rtl.log
+	iverilog -g2012 -DFUNCTIONAL -o build/seq/gates.vvp $(STDCELL)/verilog/sg13g2_stdcell.v \
+	  $(STDCELL)/verilog/sg13g2_udp.v build/seq/babra_seq.v tests/seq/babra_seq_tb.sv 2> build/seq/gates.warnings
+	vvp -n build/seq/gates.vvp | tee build/seq/gates.log
+	grep -q "^seq_failures = 0$$" build/seq/gates.log
+
+# MEASUREMENT TESTS
+unit:
+	$(PYTHON) -m unittest discover -s tests
+
+# WHOLE CHECK
+test: seq seq-test unit
+	signoff run $(CONFIG); status=$$?; \
+	echo "--- signoff/pending"; cat signoff/pending; exit $$status
+
+# ONE CORNER
+sim: seq
+	for bench in $(BENCHES); do \
+	  signoff sim $(CONFIG) $$bench --corner $(CORNER) || status=1; \
+	done; exit $${status:-0}
+
+# NOT BUILT YET
+layout cal model-check sndr:
+	@echo "make $@: not built yet; it stands in signoff/pending" >&2; exit 2
+
+clean:
+	rm -rf build

@@ -1,0 +1,102 @@
+* BABRA whole converter: supply ramp, reset release, normal, forced and level frames
+.include ../spice/babra_adc.spice
+
+* frame i starts with PH1 of its h0 at 1130 ns + i us, and its capture ends 61 ns later
+
+* SUPPLY AND REFERENCES
+Vsupply vdd 0 pwl(0 0 100n {vdd})
+Vrp vrp_src 0 0.2
+Vrn vrn_src 0 0
+Vcmr vcmr_src 0 0.1
+Rrp vrp_src vrp 100
+Rrn vrn_src vrn 100
+Rcmr vcmr_src vcmr 100
+
+* CLOCKS
+* 8 MHz, 200 ps edges, 2 ns gaps; PH2 of 222 ns holds the reset release
+Vph1 ph1_src 0 pulse(0 {vdd} 5n 0.2n 0.2n 60.3n 125n)
+Vph2 ph2_src 0 pulse(0 {vdd} 67.5n 0.2n 0.2n 60.3n 125n)
+Rph1 ph1_src ph1 50
+Rph2 ph2_src ph2 50
+Vrstn rstn_src 0 pwl(0 0 222n 0 222.2n {vdd})
+Rrstn rstn_src rstn 1k
+
+* INPUT
+* frames 0 and 1 at +0.3 V, frames 2 to 5 forced at zero, then four levels
+* within 95 % of full scale, each level set in h1 of the frame before it
+Vinp vinp 0 pwl(0 0.650 2230n 0.650 2250n 0.500 6230n 0.500 6250n 0.690 7230n 0.690 7250n 0.475
++ 8230n 0.475 8250n 0.310 9230n 0.310 9250n 0.525)
+Vinn vinn 0 pwl(0 0.350 2230n 0.350 2250n 0.500 6230n 0.500 6250n 0.310 7230n 0.310 7250n 0.525
++ 8230n 0.525 8250n 0.690 9230n 0.690 9250n 0.475)
+Rinp vinp inp 100
+Rinn vinn inn 100
+
+* FORCING
+* set in the middle of the frame before; taken at the end of its h15
+Vfen fen_src 0 pwl(0 0 2630n 0 2640n {vdd} 6630n {vdd} 6640n 0)
+Vfstg fstg_src 0 pwl(0 0 4630n 0 4640n {vdd} 6630n {vdd} 6640n 0)
+Vfbit fbit_src 0 pwl(0 0 2630n 0 2640n {vdd} 3630n {vdd} 3640n 0 4630n 0 4640n {vdd} 5630n {vdd} 5640n 0)
+Rfen fen_src fen 1k
+Rfstg fstg_src fstg 1k
+Rfbit fbit_src fbit 1k
+
+* CONVERTER
+Xadc vdd 0 inp inn vrp vrn vcmr ph1 ph2 rstn fen fstg fbit
++ raw12 raw11 raw10 raw9 raw8 raw7 raw6 raw5 raw4 raw3 raw2 raw1 raw0 rdy babra_adc
+Cout12 raw12 0 5f
+Cout11 raw11 0 5f
+Cout10 raw10 0 5f
+Cout9 raw9 0 5f
+Cout8 raw8 0 5f
+Cout7 raw7 0 5f
+Cout6 raw6 0 5f
+Cout5 raw5 0 5f
+Cout4 raw4 0 5f
+Cout3 raw3 0 5f
+Cout2 raw2 0 5f
+Cout1 raw1 0 5f
+Cout0 raw0 0 5f
+Crdy rdy 0 5f
+
+.save v(rdy) v(raw12) v(raw11) v(raw10) v(raw9) v(raw8) v(raw7) v(raw6) v(raw5) v(raw4) v(raw3) v(raw2) v(raw1) v(raw0)
++ v(fen) v(fstg) v(fbit) v(vinp) v(vinn) v(vdd) i(vsupply)
++ v(xadc.a1p) v(xadc.a1n) v(xadc.a2p) v(xadc.a2n) v(xadc.x0p) v(xadc.x0n)
+
+* Looser step control than the other benches: the words need the residues to
+* 0.05 % at the ends of the half cycles, where every node has settled, and the
+* tighter reltol of 1e-4 doubles a run that already takes most of the CI time.
+.option reltol=1e-3
+
+.control
+set wr_vecnames
+set wr_singlescale
+tran 10n 11.2u uic
+
+* power over the four level frames, supply current only
+meas tran supply_a avg i(vsupply) from=7130n to=11130n
+meas tran supply_v avg v(vdd) from=7130n to=11130n
+let power_mw = -supply_a * supply_v * 1000
+
+* largest residue over every frame
+let res1 = v(xadc.a1p) - v(xadc.a1n)
+let res2 = v(xadc.a2p) - v(xadc.a2n)
+meas tran res1_max max res1 from=1130n to=11130n
+meas tran res1_min min res1 from=1130n to=11130n
+meas tran res2_max max res2 from=1130n to=11130n
+meas tran res2_min min res2 from=1130n to=11130n
+let residue_max_v = abs(res1_max)
+if abs(res1_min) > residue_max_v
+  let residue_max_v = abs(res1_min)
+end
+if abs(res2_max) > residue_max_v
+  let residue_max_v = abs(res2_max)
+end
+if abs(res2_min) > residue_max_v
+  let residue_max_v = abs(res2_min)
+end
+print power_mw residue_max_v
+rusage elapsed totiter accept
+
+linearize v(rdy) v(raw12) v(raw11) v(raw10) v(raw9) v(raw8) v(raw7) v(raw6) v(raw5) v(raw4) v(raw3) v(raw2) v(raw1) v(raw0) v(fen) v(fstg) v(fbit) v(vinp) v(vinn)
+wrdata adc.txt v(rdy) v(raw12) v(raw11) v(raw10) v(raw9) v(raw8) v(raw7) v(raw6) v(raw5) v(raw4) v(raw3) v(raw2) v(raw1) v(raw0) v(fen) v(fstg) v(fbit) v(vinp) v(vinn)
+.endc

@@ -1,0 +1,115 @@
+Stage-1 residue settling with stage 2 and the comparators as its load
+.include ../spice/babra_bias.spice
+.include ../spice/babra_ota.spice
+.include ../spice/babra_mdac1.spice
+.include ../spice/babra_mdac2.spice
+
+.param vdd=1.0
+.param half=62.5n edge=0.2n
+.param vcm={0.8*vdd-0.3}
+* Stage-1 input of each frame, so that the residue is +0.44 V and then -0.44 V
+.param vin=0.4444
+* Start of h0 in the two frames, each after at least two half cycles of reset
+.param fa=125n fb=500n
+
+* Top plates and CM2 plates float while their switches are open, so every node gets 1 Tohm for the operating point.
+.option rshunt=1e12
+
+* SUPPLY, REFERENCES AND BIAS
+Vdd vdd 0 {vdd}
+Vcmr vcmr_src 0 0.1
+Rcmr vcmr_src vcmr 100
+Vrp vrp_src 0 0.2
+Rrp vrp_src vrp 100
+Vrn vrn_src 0 0
+Rrn vrn_src vrn 100
+XBIAS vb vdd 0 babra_bias
+
+* SMP STAND-IN
+* Tracks the frame input at the residue common mode and is clamped to VCMR in h1
+Vsmpp smpp_src 0 pwl(0 {vcm+vin/2}
++ {fa+half-0.5n} {vcm+vin/2} {fa+half-0.3n} 0.1 {fa+2*half+1n} 0.1 {fa+2*half+1.2n} {vcm-vin/2}
++ {fb+half-0.5n} {vcm-vin/2} {fb+half-0.3n} 0.1 {fb+2*half+1n} 0.1 {fb+2*half+1.2n} {vcm-vin/2})
+Vsmpn smpn_src 0 pwl(0 {vcm-vin/2}
++ {fa+half-0.5n} {vcm-vin/2} {fa+half-0.3n} 0.1 {fa+2*half+1n} 0.1 {fa+2*half+1.2n} {vcm+vin/2}
++ {fb+half-0.5n} {vcm+vin/2} {fb+half-0.3n} 0.1 {fb+2*half+1n} 0.1 {fb+2*half+1.2n} {vcm+vin/2})
+Rsmpp smpp_src smpp 100
+Rsmpn smpn_src smpn 100
+
+* CLOCKS
+Vph1 ph1_in 0 pulse(0 {vdd} 1n {edge} {edge} 60.3n {2*half})
+Vph2 ph2_in 0 pulse(0 {vdd} 63.5n {edge} {edge} 60.3n {2*half})
+Xbph1 ph1 ph1_in vdd 0 sg13g2_buf_2
+Xbph2 ph2 ph2_in vdd 0 sg13g2_buf_2
+
+* STAGE-2 CONTROLS
+Vrst2 rst2_in 0 pwl(0 {vdd}
++ {fa+half-0.5n} {vdd} {fa+half-0.3n} 0 {fa+2*half+1n} 0 {fa+2*half+1.2n} {vdd}
++ {fb+half-0.5n} {vdd} {fb+half-0.3n} 0 {fb+2*half+1n} 0 {fb+2*half+1.2n} {vdd})
+Vcinc cinc_in 0 pwl(0 {vdd}
++ {fa+half-1n} {vdd} {fa+half-0.8n} 0 {fa+2*half+1n} 0 {fa+2*half+1.2n} {vdd}
++ {fb+half-1n} {vdd} {fb+half-0.8n} 0 {fb+2*half+1n} 0 {fb+2*half+1.2n} {vdd})
+Vcap cap_in 0 pwl(0 0
++ {fa+half-0.5n} 0 {fa+half-0.3n} {vdd} {fa+2*half+1n} {vdd} {fa+2*half+1.2n} 0
++ {fb+half-0.5n} 0 {fb+half-0.3n} {vdd} {fb+2*half+1n} {vdd} {fb+2*half+1.2n} 0)
+* Decision on X1 for the sample that stage 2 takes in h2: b = 1 in the first frame, b = 0 in the second
+Vth2 th2_in 0 pwl(0 0 {fa+2*half+1n} 0 {fa+2*half+1.2n} {vdd} {fa+3*half-1n} {vdd} {fa+3*half-0.8n} 0)
+Vtl2 tl2_in 0 pwl(0 0 {fb+2*half+1n} 0 {fb+2*half+1.2n} {vdd} {fb+3*half-1n} {vdd} {fb+3*half-0.8n} 0)
+Xbrst2 rst2 rst2_in vdd 0 sg13g2_buf_2
+Xbcinc cinc cinc_in vdd 0 sg13g2_buf_2
+Xbcap cap cap_in vdd 0 sg13g2_buf_2
+Xbth2 th2 th2_in vdd 0 sg13g2_buf_2
+Xbtl2 tl2 tl2_in vdd 0 sg13g2_buf_2
+
+* STAGE-1 CONTROLS
+Vrst1 rst1_in 0 pwl(0 {vdd}
++ {fa+2*half-0.5n} {vdd} {fa+2*half-0.3n} 0 {fa+3*half+1n} 0 {fa+3*half+1.2n} {vdd}
++ {fb+2*half-0.5n} {vdd} {fb+2*half-0.3n} 0 {fb+3*half+1n} 0 {fb+3*half+1.2n} {vdd})
+Vtg1 tg1_in 0 pwl(0 0
++ {fa+2*half-0.5n} 0 {fa+2*half-0.3n} {vdd} {fa+3*half+1n} {vdd} {fa+3*half+1.2n} 0
++ {fb+2*half-0.5n} 0 {fb+2*half-0.3n} {vdd} {fb+3*half+1n} {vdd} {fb+3*half+1.2n} 0)
+* Decision on X1 in h1: subtract h in the first frame, add it in the second
+Vth1 th1_in 0 pwl(0 0 {fa+half+1n} 0 {fa+half+1.2n} {vdd} {fa+2*half-1n} {vdd} {fa+2*half-0.8n} 0)
+Vtl1 tl1_in 0 pwl(0 0 {fb+half+1n} 0 {fb+half+1.2n} {vdd} {fb+2*half-1n} {vdd} {fb+2*half-0.8n} 0)
+Xbrst1 rst1 rst1_in vdd 0 sg13g2_buf_2
+Xbtg1 tg1 tg1_in vdd 0 sg13g2_buf_2
+Xbth1 th1 th1_in vdd 0 sg13g2_buf_2
+Xbtl1 tl1 tl1_in vdd 0 sg13g2_buf_2
+
+* STAGES IN THEIR LOOP
+XS2 out1p out1n smpp smpn out2p out2n vrp vrn vcmr rst2 0 th2 tl2 cap cinc vb vdd 0 babra_mdac2
+XS1 out2p out2n out1p out1n vrp vrn vcmr rst1 tg1 th1 tl1 0 vb vdd 0 babra_mdac1
+XCMP1 out1p out1n vcmr comparators
+XCMP2 out2p out2n vcmr comparators
+
+* Four comparator inputs on each output, two units each, until babra_cmp is placed
+.subckt comparators outp outn vcmr
+XC0 outp vcmr cap_cmim w=5.11u l=5.11u
+XC1 outp vcmr cap_cmim w=5.11u l=5.11u
+XC2 outp vcmr cap_cmim w=5.11u l=5.11u
+XC3 outp vcmr cap_cmim w=5.11u l=5.11u
+XC4 outp vcmr cap_cmim w=5.11u l=5.11u
+XC5 outp vcmr cap_cmim w=5.11u l=5.11u
+XC6 outp vcmr cap_cmim w=5.11u l=5.11u
+XC7 outp vcmr cap_cmim w=5.11u l=5.11u
+XC8 outn vcmr cap_cmim w=5.11u l=5.11u
+XC9 outn vcmr cap_cmim w=5.11u l=5.11u
+XC10 outn vcmr cap_cmim w=5.11u l=5.11u
+XC11 outn vcmr cap_cmim w=5.11u l=5.11u
+XC12 outn vcmr cap_cmim w=5.11u l=5.11u
+XC13 outn vcmr cap_cmim w=5.11u l=5.11u
+XC14 outn vcmr cap_cmim w=5.11u l=5.11u
+XC15 outn vcmr cap_cmim w=5.11u l=5.11u
+.ends
+
+.control
+set wr_vecnames
+set wr_singlescale
+save ph1 ph2 tg1 out1p out1n out2p out2n
+tran 50p 690n 0 0.2n
+let residue = v(out1p) - v(out1n)
+let held = v(out2p) - v(out2n)
+wrdata settle.txt v(ph1) v(ph2) v(tg1) residue held
+rusage time totiter traniter accept
+.endc
+.end

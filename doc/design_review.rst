@@ -1,0 +1,141 @@
+Design review
+=============
+
+The plan was reviewed twice before design work by reviewers who had only the
+specification and the plan. Each finding below names the failing case they
+worked through, what we changed, and the bench that now covers it. Findings
+R1 to R13 come from the first review, C1 to C5 from the second.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Forcing a stage by holding its source opamp in reset leaves the bottom
+       plates at 0.1 V; the forced residue sits on the 0.1 V reset level, one
+       side clips, and the radix reads about 1.3.
+     - high
+     - Forced frames run at zero input through the normal sampler, capture
+       and hold. Stage 2 is forced after stage 1 samples X1 with both top
+       plates on VCMR (T1Z).
+     - radix (ra1, ra2 and min_out_v at every corner), adc forced words
+   * - R2
+     - A few-MHz sampler cannot slew to its reset level in h1, so X1 loses
+       signal and CMP0 stores a signal-dependent level.
+     - high
+     - The sampler's output stage is off in h1 and NMOS clamps pull both
+       outputs to VCMR.
+     - thd prints the sampler output at the end of h1
+   * - R3
+     - The noise budget counted kT/C alone; with the opamp noise sampled in
+       the settling bandwidth the total reached about 300 uV at the fast hot
+       corner.
+     - high
+     - Each share counts kT/C and opamp noise; the input pair gm is about
+       1.6 mS.
+     - noise prints the kT/C and opamp parts apart
+   * - R4
+     - 0.8 mA of opamp current settled in 48 to 54 ns, and a pair sized for
+       noise took the total to 2.1 mW.
+     - medium
+     - Class-AB output stage with about 130 uA quiescent; 1.6 mW design
+       target.
+     - settle at every corner, adc power_mw at typical
+   * - R5
+     - A 13 us whole-converter run with 150 cells did not fit the CI time.
+     - medium
+     - Ten frames, a small sequencer, short forced frames in the model bench.
+     - every bench logs elapsed time and step count (rusage)
+   * - R6
+     - Breaking one opamp of a pair reads 62 deg while the common-mode loop
+       through CM2 has 52 deg.
+     - medium
+     - Each pair is broken at both outputs, driven in phase and in
+       antiphase, in amplify and reset.
+     - stab, and the phase-margin test on a two-pole loop
+   * - R7
+     - One forced pair gives one update, which leaves 2.7 LSB of error.
+     - medium
+     - Benches iterate on their own forced words until a step is below
+       2^-16; the engine runs a fixed count sized for the slowest rate.
+     - adc prints cal_iterations; the engine's bench is not built yet
+   * - R8
+     - A free gain fits an inverted converter.
+     - medium
+     - The fit holds the gain within 5 % of 6590 codes per volt and prints
+       it.
+     - adc gain_cpv; the err_lsb tests feed an inverted converter and one
+       10 % off in gain and expect both to fail
+   * - R9
+     - A lookahead comparator stores at the 0.1 V reset level and compares at
+       about 0.5 V, so its stored offset does not hold.
+     - medium
+     - cmpos stores at the reset level and compares at the residue common
+       mode through the real input network, by a search over frames.
+     - cmpos offset_mv, offset0_mv and offset_steady_mv
+   * - R10
+     - After power-up the level shifters charge only in the first h1, after
+       the first capture.
+     - medium
+     - While RSTN is low the sequencer parks in h1 with the sampler and both
+       stages in reset.
+     - adc starts from a supply ramp and prints first_frame_codes
+   * - R11
+     - At ra = 1.90 the code wraps a 13-bit integer part, and at ra = 1.75
+       the stage-2 update rate is 3.3 %.
+     - medium
+     - 14-bit signed integer part, 16 fractional bits, update count sized
+       for 3.3 %.
+     - the engine's bench, not built yet (pending)
+   * - R12
+     - Residues reach +-0.444 V when the decision budget is spent.
+     - low
+     - Opamp swing and settling are sized for +-0.444 V.
+     - settle uses +-0.44 V residues; adc prints residue_max_v
+   * - R13
+     - The residue common mode follows the supply (0.46 V to 0.59 V).
+     - low
+     - Levels are set from 0.8 VDD - 0.3 V.
+     - thd prints the track and reset levels; settle, cmpos and radix use
+       their corner's common mode
+   * - C1
+     - The calibrated code scales with ra1^6 ra2^6, so a good part at radix
+       1.80 reads 12 % below 6590 codes per volt.
+     - medium
+     - The code is multiplied by 1.82^12 / (ra1^6 ra2^6) before the fit; the
+       unscaled code still forms the calibration error.
+     - adc (scaled code and gain bound); the engine takes the same rule
+       when it is built
+   * - C2
+     - Sampler offset at zero input can push a stage-2 forced residue out of
+       range at ra = 1.90.
+     - medium
+     - Not yet fixed; the zero-input offset at X1 is to stay within 10 mV
+       at 3 sigma.
+     - pending, until the radix bench includes the sampler
+   * - C3
+     - The first word after reset could come from an unsettled sampler.
+     - medium
+     - The sequencer parks in h1 and continues with h2, so the first h0
+       follows 14 half cycles of tracking; RDY waits for a frame that
+       started after release.
+     - adc first_frame_codes, and the first word is in err_lsb
+   * - C4
+     - The engine could pair words of different forcing, because its clock
+       has no stated relation to the frame.
+     - medium
+     - Rule for the engine: discard the first word after any change of FEN,
+       FSTG or FBIT. RAW holds from the end of h13 to the end of the next
+       h1 (250 ns).
+     - pending, with the engine
+   * - C5
+     - Nothing zeroes the input during calibration.
+     - medium
+     - Not yet fixed: a zeroing switch near ground inside the sampler,
+       driven by FEN.
+     - pending

@@ -1,0 +1,216 @@
+.subckt babra_mdac1 INP INN OUTP OUTN VRP VRN VCMR RST TG TH TL TZ VB VDD VSS
+XNET INP INN OUTP OUTN GP GN VRP VRN VCMR RST TGI TH TL TZ VSS babra_mdac1_net
+* BREAK BEFORE MAKE
+* The top plates reach the summing nodes only once the reset gate is below about 0.25 V. Both edges come
+* from the sequencer in the same gap, and a top plate that meets a summing node still tied to VCMR pours
+* its reference charge into VCMR, which showed as a 2.7 % short reference step in the whole converter.
+XMIBTGP TGB TG VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMIBTGN TGB TG VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMGPTG1 TGM TGB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ series pull-up, drives 20 um of switch gate
+XMGPTG2 TGI RST TGM VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMGNTG1 TGI TGB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMGNTG2 TGI RST VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ wide, so RST pulls the gate down from about 0.25 V
+XAP VCMR GP OUTP VB VDD VSS babra_ota
+XAN VCMR GN OUTN VB VDD VSS babra_ota
+.ends babra_mdac1
+
+* The capacitors and switches form a subcircuit of their own, so that the stab bench can break both loops
+* at the opamp outputs.
+.subckt babra_mdac1_net INP INN OUTP OUTN GP GN VRP VRN VCMR RST TG TH TL TZ VSS
+
+* P HALF
+* Cs, 40 units, so that Cs/(CM1 - CM2) = 1.818
+XCSP0 TOPP INP cap_cmim w=5.11u l=5.11u
+XCSP1 TOPP INP cap_cmim w=5.11u l=5.11u
+XCSP2 TOPP INP cap_cmim w=5.11u l=5.11u
+XCSP3 TOPP INP cap_cmim w=5.11u l=5.11u
+XCSP4 TOPP INP cap_cmim w=5.11u l=5.11u
+XCSP5 TOPP INP cap_cmim w=5.11u l=5.11u
+XCSP6 TOPP INP cap_cmim w=5.11u l=5.11u
+XCSP7 TOPP INP cap_cmim w=5.11u l=5.11u
+XCSP8 TOPP INP cap_cmim w=5.11u l=5.11u
+XCSP9 TOPP INP cap_cmim w=5.11u l=5.11u
+XCSP10 TOPP INP cap_cmim w=5.11u l=5.11u
+XCSP11 TOPP INP cap_cmim w=5.11u l=5.11u
+XCSP12 TOPP INP cap_cmim w=5.11u l=5.11u
+XCSP13 TOPP INP cap_cmim w=5.11u l=5.11u
+XCSP14 TOPP INP cap_cmim w=5.11u l=5.11u
+XCSP15 TOPP INP cap_cmim w=5.11u l=5.11u
+XCSP16 TOPP INP cap_cmim w=5.11u l=5.11u
+XCSP17 TOPP INP cap_cmim w=5.11u l=5.11u
+XCSP18 TOPP INP cap_cmim w=5.11u l=5.11u
+XCSP19 TOPP INP cap_cmim w=5.11u l=5.11u
+XCSP20 TOPP INP cap_cmim w=5.11u l=5.11u
+XCSP21 TOPP INP cap_cmim w=5.11u l=5.11u
+XCSP22 TOPP INP cap_cmim w=5.11u l=5.11u
+XCSP23 TOPP INP cap_cmim w=5.11u l=5.11u
+XCSP24 TOPP INP cap_cmim w=5.11u l=5.11u
+XCSP25 TOPP INP cap_cmim w=5.11u l=5.11u
+XCSP26 TOPP INP cap_cmim w=5.11u l=5.11u
+XCSP27 TOPP INP cap_cmim w=5.11u l=5.11u
+XCSP28 TOPP INP cap_cmim w=5.11u l=5.11u
+XCSP29 TOPP INP cap_cmim w=5.11u l=5.11u
+XCSP30 TOPP INP cap_cmim w=5.11u l=5.11u
+XCSP31 TOPP INP cap_cmim w=5.11u l=5.11u
+XCSP32 TOPP INP cap_cmim w=5.11u l=5.11u
+XCSP33 TOPP INP cap_cmim w=5.11u l=5.11u
+XCSP34 TOPP INP cap_cmim w=5.11u l=5.11u
+XCSP35 TOPP INP cap_cmim w=5.11u l=5.11u
+XCSP36 TOPP INP cap_cmim w=5.11u l=5.11u
+XCSP37 TOPP INP cap_cmim w=5.11u l=5.11u
+XCSP38 TOPP INP cap_cmim w=5.11u l=5.11u
+XCSP39 TOPP INP cap_cmim w=5.11u l=5.11u
+* CM1, 31 units from the own output
+XCM1P0 SUMP OUTP cap_cmim w=5.11u l=5.11u
+XCM1P1 SUMP OUTP cap_cmim w=5.11u l=5.11u
+XCM1P2 SUMP OUTP cap_cmim w=5.11u l=5.11u
+XCM1P3 SUMP OUTP cap_cmim w=5.11u l=5.11u
+XCM1P4 SUMP OUTP cap_cmim w=5.11u l=5.11u
+XCM1P5 SUMP OUTP cap_cmim w=5.11u l=5.11u
+XCM1P6 SUMP OUTP cap_cmim w=5.11u l=5.11u
+XCM1P7 SUMP OUTP cap_cmim w=5.11u l=5.11u
+XCM1P8 SUMP OUTP cap_cmim w=5.11u l=5.11u
+XCM1P9 SUMP OUTP cap_cmim w=5.11u l=5.11u
+XCM1P10 SUMP OUTP cap_cmim w=5.11u l=5.11u
+XCM1P11 SUMP OUTP cap_cmim w=5.11u l=5.11u
+XCM1P12 SUMP OUTP cap_cmim w=5.11u l=5.11u
+XCM1P13 SUMP OUTP cap_cmim w=5.11u l=5.11u
+XCM1P14 SUMP OUTP cap_cmim w=5.11u l=5.11u
+XCM1P15 SUMP OUTP cap_cmim w=5.11u l=5.11u
+XCM1P16 SUMP OUTP cap_cmim w=5.11u l=5.11u
+XCM1P17 SUMP OUTP cap_cmim w=5.11u l=5.11u
+XCM1P18 SUMP OUTP cap_cmim w=5.11u l=5.11u
+XCM1P19 SUMP OUTP cap_cmim w=5.11u l=5.11u
+XCM1P20 SUMP OUTP cap_cmim w=5.11u l=5.11u
+XCM1P21 SUMP OUTP cap_cmim w=5.11u l=5.11u
+XCM1P22 SUMP OUTP cap_cmim w=5.11u l=5.11u
+XCM1P23 SUMP OUTP cap_cmim w=5.11u l=5.11u
+XCM1P24 SUMP OUTP cap_cmim w=5.11u l=5.11u
+XCM1P25 SUMP OUTP cap_cmim w=5.11u l=5.11u
+XCM1P26 SUMP OUTP cap_cmim w=5.11u l=5.11u
+XCM1P27 SUMP OUTP cap_cmim w=5.11u l=5.11u
+XCM1P28 SUMP OUTP cap_cmim w=5.11u l=5.11u
+XCM1P29 SUMP OUTP cap_cmim w=5.11u l=5.11u
+XCM1P30 SUMP OUTP cap_cmim w=5.11u l=5.11u
+* CM2, 9 units from the other output, so that Cs/(CM1 + CM2) = 1
+XCM2P0 SUMP OUTN cap_cmim w=5.11u l=5.11u
+XCM2P1 SUMP OUTN cap_cmim w=5.11u l=5.11u
+XCM2P2 SUMP OUTN cap_cmim w=5.11u l=5.11u
+XCM2P3 SUMP OUTN cap_cmim w=5.11u l=5.11u
+XCM2P4 SUMP OUTN cap_cmim w=5.11u l=5.11u
+XCM2P5 SUMP OUTN cap_cmim w=5.11u l=5.11u
+XCM2P6 SUMP OUTN cap_cmim w=5.11u l=5.11u
+XCM2P7 SUMP OUTN cap_cmim w=5.11u l=5.11u
+XCM2P8 SUMP OUTN cap_cmim w=5.11u l=5.11u
+XCOP GP SUMP cap_cmim w=25.6u l=25.6u $ Coff, 1 pF against 0.15 pF of opamp input
+XMTGP TOPP TG SUMP VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ 190 ohm at ss, in series with Cs in the loop
+XMTHP TOPP TH VRP VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ below 1 kohm at 0.2 V, settles Cs in 10 ns
+XMTLP TOPP TL VRN VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMTZP TOPP TZ VCMR VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ only used in forced frames
+XMRSP SUMP RST VCMR VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* Reset divider: XMRG has half the resistance of XMRO, so the reset feedback factor is about 1/3 and the
+* reset loop keeps its phase margin under the 4 pF reset load. The output then rests at VCMR plus 3 offsets.
+XMROP OUTP RST GP VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 1.3 kohm
+XMRGP GP RST VCMR VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XCWSP SUMP VSS cparasitic c=15f
+XCWTP TOPP VSS cparasitic c=15f
+XCWGP GP VSS cparasitic c=5f
+XCWOP OUTP VSS cparasitic c=30f $ route to the other stage and the comparators
+
+* N HALF
+* Cs, 40 units
+XCSN0 TOPN INN cap_cmim w=5.11u l=5.11u
+XCSN1 TOPN INN cap_cmim w=5.11u l=5.11u
+XCSN2 TOPN INN cap_cmim w=5.11u l=5.11u
+XCSN3 TOPN INN cap_cmim w=5.11u l=5.11u
+XCSN4 TOPN INN cap_cmim w=5.11u l=5.11u
+XCSN5 TOPN INN cap_cmim w=5.11u l=5.11u
+XCSN6 TOPN INN cap_cmim w=5.11u l=5.11u
+XCSN7 TOPN INN cap_cmim w=5.11u l=5.11u
+XCSN8 TOPN INN cap_cmim w=5.11u l=5.11u
+XCSN9 TOPN INN cap_cmim w=5.11u l=5.11u
+XCSN10 TOPN INN cap_cmim w=5.11u l=5.11u
+XCSN11 TOPN INN cap_cmim w=5.11u l=5.11u
+XCSN12 TOPN INN cap_cmim w=5.11u l=5.11u
+XCSN13 TOPN INN cap_cmim w=5.11u l=5.11u
+XCSN14 TOPN INN cap_cmim w=5.11u l=5.11u
+XCSN15 TOPN INN cap_cmim w=5.11u l=5.11u
+XCSN16 TOPN INN cap_cmim w=5.11u l=5.11u
+XCSN17 TOPN INN cap_cmim w=5.11u l=5.11u
+XCSN18 TOPN INN cap_cmim w=5.11u l=5.11u
+XCSN19 TOPN INN cap_cmim w=5.11u l=5.11u
+XCSN20 TOPN INN cap_cmim w=5.11u l=5.11u
+XCSN21 TOPN INN cap_cmim w=5.11u l=5.11u
+XCSN22 TOPN INN cap_cmim w=5.11u l=5.11u
+XCSN23 TOPN INN cap_cmim w=5.11u l=5.11u
+XCSN24 TOPN INN cap_cmim w=5.11u l=5.11u
+XCSN25 TOPN INN cap_cmim w=5.11u l=5.11u
+XCSN26 TOPN INN cap_cmim w=5.11u l=5.11u
+XCSN27 TOPN INN cap_cmim w=5.11u l=5.11u
+XCSN28 TOPN INN cap_cmim w=5.11u l=5.11u
+XCSN29 TOPN INN cap_cmim w=5.11u l=5.11u
+XCSN30 TOPN INN cap_cmim w=5.11u l=5.11u
+XCSN31 TOPN INN cap_cmim w=5.11u l=5.11u
+XCSN32 TOPN INN cap_cmim w=5.11u l=5.11u
+XCSN33 TOPN INN cap_cmim w=5.11u l=5.11u
+XCSN34 TOPN INN cap_cmim w=5.11u l=5.11u
+XCSN35 TOPN INN cap_cmim w=5.11u l=5.11u
+XCSN36 TOPN INN cap_cmim w=5.11u l=5.11u
+XCSN37 TOPN INN cap_cmim w=5.11u l=5.11u
+XCSN38 TOPN INN cap_cmim w=5.11u l=5.11u
+XCSN39 TOPN INN cap_cmim w=5.11u l=5.11u
+* CM1, 31 units from the own output
+XCM1N0 SUMN OUTN cap_cmim w=5.11u l=5.11u
+XCM1N1 SUMN OUTN cap_cmim w=5.11u l=5.11u
+XCM1N2 SUMN OUTN cap_cmim w=5.11u l=5.11u
+XCM1N3 SUMN OUTN cap_cmim w=5.11u l=5.11u
+XCM1N4 SUMN OUTN cap_cmim w=5.11u l=5.11u
+XCM1N5 SUMN OUTN cap_cmim w=5.11u l=5.11u
+XCM1N6 SUMN OUTN cap_cmim w=5.11u l=5.11u
+XCM1N7 SUMN OUTN cap_cmim w=5.11u l=5.11u
+XCM1N8 SUMN OUTN cap_cmim w=5.11u l=5.11u
+XCM1N9 SUMN OUTN cap_cmim w=5.11u l=5.11u
+XCM1N10 SUMN OUTN cap_cmim w=5.11u l=5.11u
+XCM1N11 SUMN OUTN cap_cmim w=5.11u l=5.11u
+XCM1N12 SUMN OUTN cap_cmim w=5.11u l=5.11u
+XCM1N13 SUMN OUTN cap_cmim w=5.11u l=5.11u
+XCM1N14 SUMN OUTN cap_cmim w=5.11u l=5.11u
+XCM1N15 SUMN OUTN cap_cmim w=5.11u l=5.11u
+XCM1N16 SUMN OUTN cap_cmim w=5.11u l=5.11u
+XCM1N17 SUMN OUTN cap_cmim w=5.11u l=5.11u
+XCM1N18 SUMN OUTN cap_cmim w=5.11u l=5.11u
+XCM1N19 SUMN OUTN cap_cmim w=5.11u l=5.11u
+XCM1N20 SUMN OUTN cap_cmim w=5.11u l=5.11u
+XCM1N21 SUMN OUTN cap_cmim w=5.11u l=5.11u
+XCM1N22 SUMN OUTN cap_cmim w=5.11u l=5.11u
+XCM1N23 SUMN OUTN cap_cmim w=5.11u l=5.11u
+XCM1N24 SUMN OUTN cap_cmim w=5.11u l=5.11u
+XCM1N25 SUMN OUTN cap_cmim w=5.11u l=5.11u
+XCM1N26 SUMN OUTN cap_cmim w=5.11u l=5.11u
+XCM1N27 SUMN OUTN cap_cmim w=5.11u l=5.11u
+XCM1N28 SUMN OUTN cap_cmim w=5.11u l=5.11u
+XCM1N29 SUMN OUTN cap_cmim w=5.11u l=5.11u
+XCM1N30 SUMN OUTN cap_cmim w=5.11u l=5.11u
+* CM2, 9 units from the other output
+XCM2N0 SUMN OUTP cap_cmim w=5.11u l=5.11u
+XCM2N1 SUMN OUTP cap_cmim w=5.11u l=5.11u
+XCM2N2 SUMN OUTP cap_cmim w=5.11u l=5.11u
+XCM2N3 SUMN OUTP cap_cmim w=5.11u l=5.11u
+XCM2N4 SUMN OUTP cap_cmim w=5.11u l=5.11u
+XCM2N5 SUMN OUTP cap_cmim w=5.11u l=5.11u
+XCM2N6 SUMN OUTP cap_cmim w=5.11u l=5.11u
+XCM2N7 SUMN OUTP cap_cmim w=5.11u l=5.11u
+XCM2N8 SUMN OUTP cap_cmim w=5.11u l=5.11u
+XCON GN SUMN cap_cmim w=25.6u l=25.6u
+XMTGN TOPN TG SUMN VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XMTHN TOPN TH VRN VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMTLN TOPN TL VRP VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMTZN TOPN TZ VCMR VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMRSN SUMN RST VCMR VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMRON OUTN RST GN VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMRGN GN RST VCMR VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XCWSN SUMN VSS cparasitic c=15f
+XCWTN TOPN VSS cparasitic c=15f
+XCWGN GN VSS cparasitic c=5f
+XCWON OUTN VSS cparasitic c=30f
+.ends babra_mdac1_net

@@ -1,0 +1,107 @@
+import math
+import os
+import subprocess
+import sys
+import tempfile
+import unittest
+
+import numpy
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "measure"))
+
+import pm  # noqa: E402
+import spicewave as wave  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases")
+FREQUENCY = numpy.logspace(3, 10, 281)
+
+
+def two_pole(gain, first, second):
+    return gain / ((1 + 1j * FREQUENCY / first) * (1 + 1j * FREQUENCY / second))
+
+
+def two_pole_margin(gain, first, second):
+    """Crossover and phase margin of gain/((1 + s/p1)(1 + s/p2)), solved in closed form."""
+    a, b, c = 1 / (first * second) ** 2, 1 / first ** 2 + 1 / second ** 2, 1 - gain ** 2
+    crossing = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
+    return crossing, 180 - math.degrees(math.atan(crossing / first) + math.atan(crossing / second))
+
+
+def write(folder, name, frequency, loop_gain):
+    path = os.path.join(folder, f"loop_{name}.txt")
+    with open(path, "w") as stream:
+        stream.write(" frequency re im\n")
+        for row in zip(frequency, loop_gain.real, loop_gain.imag):
+            stream.write(" ".join(f"{value:.10e}" for value in row) + "\n")
+    return path
+
+
+def run(*paths):
+    done = subprocess.run([sys.executable, os.path.join(ROOT, "measure", "pm.py"), *paths],
+                          capture_output=True, text=True, cwd=ROOT)
+    return done.returncode, [float(line.split(" = ")[1]) for line in done.stdout.splitlines() if line.startswith("pm_deg = ")]
+
+
+class Margin(unittest.TestCase):
+    def test_two_pole_loop(self):
+        crossing, expected = two_pole_margin(1000, 10e3, 10e6)
+        found, at, first_db = pm.margin(FREQUENCY, two_pole(1000, 10e3, 10e6))
+        self.assertAlmostEqual(found, expected, delta=0.3)
+        self.assertAlmostEqual(at / crossing, 1, delta=0.01)
+        self.assertAlmostEqual(first_db, 20 * math.log10(1000 / math.sqrt(1.01)), delta=0.01)
+
+    def test_second_pole_closer(self):
+        _, expected = two_pole_margin(1000, 10e3, 3e6)
+        self.assertLess(expected, 40)
+        self.assertAlmostEqual(pm.margin(FREQUENCY, two_pole(1000, 10e3, 3e6))[0], expected, delta=0.3)
+
+    def test_positive_feedback_has_no_margin(self):
+        self.assertLess(pm.margin(FREQUENCY, -two_pole(1000, 10e3, 10e6))[0], 0)
+
+    def worst_of_two(self, early, late):
+        """A loop that crosses unity gain three times, with the given phase at the first and the last crossing."""
+        level = numpy.interp(numpy.log10(FREQUENCY), [3, 6, 6.5, 7, 10], [2, -0.2, 0.2, -0.2, -2])
+        phase = numpy.interp(numpy.log10(FREQUENCY), [3, 6.3, 6.4, 10], [early, early, late, late])
+        return pm.margin(FREQUENCY, 10 ** level * numpy.exp(1j * numpy.radians(phase)))[0]
+
+    def test_worst_crossing_either_order(self):
+        self.assertAlmostEqual(self.worst_of_two(-100, -140), 40, delta=0.5)
+        self.assertAlmostEqual(self.worst_of_two(-140, -100), 40, delta=0.5)
+
+    def test_gain_never_falls_below_one(self):
+        with self.assertRaises(wave.WaveError):
+            pm.margin(FREQUENCY[:100], two_pole(1000, 10e3, 10e6)[:100])
+
+
+class Command(unittest.TestCase):
+    def test_each_loop_printed(self):
+        with tempfile.TemporaryDirectory() as folder:
+            wide = write(folder, "wide", FREQUENCY, two_pole(1000, 10e3, 10e6))
+            narrow = write(folder, "narrow", FREQUENCY, two_pole(1000, 10e3, 3e6))
+            code, values = run(wide, narrow)
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(values[0], two_pole_margin(1000, 10e3, 10e6)[1], delta=0.3)
+        self.assertAlmostEqual(values[1], two_pole_margin(1000, 10e3, 3e6)[1], delta=0.3)
+
+    def test_missing_loop_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            code, values = run(os.path.join(folder, "loop_stage1_amplify_cm.txt"))
+        self.assertNotEqual(code, 0)
+        self.assertEqual(values, [])
+
+    def test_garbled_loop_fails(self):
+        code, values = run(os.path.join(CASES, "pm_garbled.txt"))
+        self.assertNotEqual(code, 0)
+        self.assertEqual(values, [])
+
+    def test_missing_folder_entry_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write(folder, "stage1_amplify_cm", FREQUENCY, two_pole(1000, 10e3, 10e6))
+            done = subprocess.run([sys.executable, os.path.join(ROOT, "measure", "pm.py")], capture_output=True, text=True,
+                                  cwd=ROOT, env={**os.environ, "SIGNOFF_DIR": folder})
+        self.assertNotEqual(done.returncode, 0)
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -1,0 +1,68 @@
+# BABRA
+
+BABRA is a telemetry ADC for the 1.0 V always-on rail of an IHP SG13G2
+power-management chip. It is a two-stage pseudodifferential algorithmic
+converter: 1 MS/s from an 8 MHz two-phase clock, 13 decisions of nominal radix
+1.82, 0.8 Vpp differential full scale, 0.95 to 1.10 V and -20 to 85 C. No switch
+in it is boosted or floating. Every opamp output drives the next stage's
+sampling capacitors directly and is reset to VCMR instead of being disconnected
+(opamp-reset switching), and each stage is a half-reference MDAC, so input and
+reference see the same capacitor and one radix describes the stage. The two
+radices are measured with forced frames and the code is rebuilt with them.
+
+```
+           +---------+ X0   +---------------------+  X1, X3, ...  +---------------------+
+ VINP ---->|   SMP   |----->| stage 2 (mdac2)     |-------------->| stage 1 (mdac1)     |
+ VINN ---->| R input |      | captures X0 on Cin  |<--------------|                     |
+           +---------+      +---------------------+  X2, X4, ...  +---------------------+
+               |                  |  A2 out                              | A1 out
+             CMP0            CMP2P, CMP2N                           CMP1P, CMP1N
+               |                  |                                      |
+               +----------------> babra_seq (PH1, PH2, RSTN, FEN, FSTG, FBIT) ---> RAW[12:0], RDY
+   babra_bias (constant gm with start-up) feeds every opamp and preamp
+```
+
+## Results
+
+This is the first cut: the whole converter runs in transistors and converts at
+typical, and every transistor row has its bench. Figures are from the
+schematic with junction areas and estimated wire loads (no layout is drawn
+yet), each from the `signoff sim` run named beside it. The model, the
+calibration engine and the layout are not built; their rows stand in
+`signoff/pending`, with every figure below that misses.
+
+RESULTS_TABLE
+
+## Use
+
+Set-up needs the tools of this machine on the path (ngspice 45, Yosys with
+read_slang, Icarus Verilog, Python 3 with NumPy) and the ihp-sg13g2 kit under
+`$PDK_ROOT`. The check of the whole project, which CI runs, is:
+
+```
+make test
+```
+
+It rebuilds the sequencer netlist from its RTL, runs the sequencer's
+self-checking testbench on the RTL and the gate netlist, runs the measurement
+tests, then runs `signoff run signoff/babra.toml` and prints
+`signoff/pending`. One corner of every bench is `make sim CORNER=ss_0v95_m20`.
+`make layout`, `make cal`, `make model-check` and `make sndr` are not built yet
+and stop with a message.
+
+`signoff` is the sign-off tool this project needs; it is installed on the
+machine and is not part of the project. Its last line is the verdict, and only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
+stands in `signoff/pending`.
+
+## Layout of the project
+
+| Folder | Contents |
+|---|---|
+| spice/ | one subcircuit a block, and the top level babra_adc |
+| rtl/, syn/ | the sequencer in SystemVerilog, its Yosys script and the writer of its SPICE netlist |
+| benches/ | ngspice decks, one a bench |
+| measure/ | measurement scripts run after the decks |
+| tests/ | tests of the measurements and the sequencer testbench |
+| signoff/ | the configuration, the locked limits and the pending list |
+| doc/ | the design review and notes on design failures |
