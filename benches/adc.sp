@@ -65,7 +65,10 @@ Crdy rdy 0 5f
 * Looser step control than the other benches: the words need the residues to
 * 0.05 % at the ends of the half cycles, where every node has settled, and the
 * tighter reltol of 1e-4 doubles a run that already takes most of the CI time.
-.option reltol=1e-3
+* At ss_0v95_m20 the supply ramp then stops on 'timestep too small' unless
+* every node has 10 Gohm to ground, which leaks under 5 uV from a 1 pF node in
+* a half cycle.
+.option reltol=1e-3 rshunt=1e10
 
 .control
 set wr_vecnames

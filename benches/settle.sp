@@ -3,6 +3,7 @@ Stage-1 residue settling with stage 2 and the comparators as its load
 .include ../spice/babra_ota.spice
 .include ../spice/babra_mdac1.spice
 .include ../spice/babra_mdac2.spice
+.include ../spice/babra_cmp.spice
 
 .param vdd=1.0
 .param half=62.5n edge=0.2n
@@ -79,28 +80,14 @@ Xbtl1 tl1 tl1_in vdd 0 sg13g2_buf_2
 * STAGES IN THEIR LOOP
 XS2 out1p out1n smpp smpn out2p out2n vrp vrn vcmr rst2 0 th2 tl2 cap cinc vb vdd 0 babra_mdac2
 XS1 out2p out2n out1p out1n vrp vrn vcmr rst1 tg1 th1 tl1 0 vb vdd 0 babra_mdac1
-XCMP1 out1p out1n vcmr comparators
-XCMP2 out2p out2n vcmr comparators
+* each output drives its +h and -h comparators, latched at the phase ends as the sequencer clocks them
+Xlat1 lat1 ph1 vdd 0 sg13g2_inv_1
+Xlat2 lat2 ph2 vdd 0 sg13g2_inv_1
+XCMP1P out1p out1n vrp vrn vrn vrp vcmr rst1 lat1 c1p c1pb vb vdd 0 babra_cmp
+XCMP1N out1p out1n vrn vrp vrp vrn vcmr rst1 lat1 c1n c1nb vb vdd 0 babra_cmp
+XCMP2P out2p out2n vrp vrn vrn vrp vcmr rst2 lat2 c2p c2pb vb vdd 0 babra_cmp
+XCMP2N out2p out2n vrn vrp vrp vrn vcmr rst2 lat2 c2n c2nb vb vdd 0 babra_cmp
 
-* Four comparator inputs on each output, two units each, until babra_cmp is placed
-.subckt comparators outp outn vcmr
-XC0 outp vcmr cap_cmim w=5.11u l=5.11u
-XC1 outp vcmr cap_cmim w=5.11u l=5.11u
-XC2 outp vcmr cap_cmim w=5.11u l=5.11u
-XC3 outp vcmr cap_cmim w=5.11u l=5.11u
-XC4 outp vcmr cap_cmim w=5.11u l=5.11u
-XC5 outp vcmr cap_cmim w=5.11u l=5.11u
-XC6 outp vcmr cap_cmim w=5.11u l=5.11u
-XC7 outp vcmr cap_cmim w=5.11u l=5.11u
-XC8 outn vcmr cap_cmim w=5.11u l=5.11u
-XC9 outn vcmr cap_cmim w=5.11u l=5.11u
-XC10 outn vcmr cap_cmim w=5.11u l=5.11u
-XC11 outn vcmr cap_cmim w=5.11u l=5.11u
-XC12 outn vcmr cap_cmim w=5.11u l=5.11u
-XC13 outn vcmr cap_cmim w=5.11u l=5.11u
-XC14 outn vcmr cap_cmim w=5.11u l=5.11u
-XC15 outn vcmr cap_cmim w=5.11u l=5.11u
-.ends
 
 .control
 set wr_vecnames

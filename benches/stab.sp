@@ -4,6 +4,7 @@ Loop gain of both MDAC pairs, broken at both opamp outputs
 .include ../spice/babra_mdac1.spice
 .include ../spice/babra_mdac2.spice
 .include ../spice/babra_smp.spice
+.include ../spice/babra_cmp.spice
 
 .param vdd=1.0
 .param vcm={0.8*vdd-0.3}
@@ -49,7 +50,8 @@ Izpa 0 outa dc 0 ac {iinj} 0
 Izna 0 outna dc 0 ac {iinj} {ph}
 XLA outa outna smpa smpa ina inna vrp vrn vcmr an_rst an_tg an_th 0 0 vdd vb vdd 0 babra_mdac2
 Vsmpa smpa 0 {vcm}
-XCMPA outa outna vcmr comparators
+XCMPAP outa outna vrp vrn vrn vrp vcmr a_rst 0 cap1 capb1 vb vdd 0 babra_cmp
+XCMPAN outa outna vrn vrp vrp vrn vcmr a_rst 0 can1 canb1 vb vdd 0 babra_cmp
 
 * STAGE 2 BROKEN AT BOTH OUTPUTS, STAGE 1 AS ITS LOAD
 XNB inb innb smpb smpnb outb outnb gpb gnb vrp vrn vcmr b_rst b_tg b_th 0 b_cap b_cinc 0 babra_mdac2_net
@@ -63,7 +65,8 @@ XLB outb outnb inb innb vrp vrn vcmr bn_rst bn_tg bn_th 0 0 vb vdd 0 babra_mdac1
 Vsmpb smpb_src 0 {0.1+(1-b_cap)*(vcm-0.1)}
 Rsmpb smpb_src smpb 100
 Rsmpnb smpb_src smpnb 100
-XCMPB outb outnb vcmr comparators
+XCMPBP outb outnb vrp vrn vrn vrp vcmr b_rst 0 cbp1 cbpb1 vb vdd 0 babra_cmp
+XCMPBN outb outnb vrn vrp vrp vrn vcmr b_rst 0 cbn1 cbnb1 vb vdd 0 babra_cmp
 
 * SAMPLER HALF BROKEN BETWEEN ITS NETWORK AND ITS AMPLIFIER, TRACKING INTO THE CAPTURE CAPS
 * The halves share no loop while they track, so one half is enough.
@@ -75,7 +78,9 @@ XSA ssum vcmr samp 0 vb svbo vdd 0 babra_smp_amp
 Vzs snet samp dc 0 ac {sinj} 0
 Izs 0 snet dc 0 ac {sinji} 0
 XSL sout vcmr scap
-XCMPS sout vcmr scmp
+* CMP0's input caps, on VCMR as its storage switches hold them
+XCMPS1 sout vcmr cap_cmim w=5.11u l=5.11u
+XCMPS2 sout vcmr cap_cmim w=5.11u l=5.11u
 
 * DC PATHS FOR THE FLOATING NODES
 * They close the loops below 20 kHz only and hold each output at the residue common mode while it amplifies.
@@ -98,26 +103,6 @@ Rtpb xnb.topp vcmr 10meg
 Rtnb xnb.topn vcmr 10meg
 Rmpb xnb.m2p vcmr 10meg
 Rmnb xnb.m2n vcmr 10meg
-
-* Four comparator inputs on each output, two units each, until babra_cmp is placed
-.subckt comparators outp outn vcmr
-XC0 outp vcmr cap_cmim w=5.11u l=5.11u
-XC1 outp vcmr cap_cmim w=5.11u l=5.11u
-XC2 outp vcmr cap_cmim w=5.11u l=5.11u
-XC3 outp vcmr cap_cmim w=5.11u l=5.11u
-XC4 outp vcmr cap_cmim w=5.11u l=5.11u
-XC5 outp vcmr cap_cmim w=5.11u l=5.11u
-XC6 outp vcmr cap_cmim w=5.11u l=5.11u
-XC7 outp vcmr cap_cmim w=5.11u l=5.11u
-XC8 outn vcmr cap_cmim w=5.11u l=5.11u
-XC9 outn vcmr cap_cmim w=5.11u l=5.11u
-XC10 outn vcmr cap_cmim w=5.11u l=5.11u
-XC11 outn vcmr cap_cmim w=5.11u l=5.11u
-XC12 outn vcmr cap_cmim w=5.11u l=5.11u
-XC13 outn vcmr cap_cmim w=5.11u l=5.11u
-XC14 outn vcmr cap_cmim w=5.11u l=5.11u
-XC15 outn vcmr cap_cmim w=5.11u l=5.11u
-.ends
 
 * The capture caps of one side with their top plates on VCMR, and CMP0's input
 .subckt scap out vcmr
@@ -154,10 +139,6 @@ XC29 out vcmr cap_cmim w=5.11u l=5.11u
 XC30 out vcmr cap_cmim w=5.11u l=5.11u
 .ends
 
-.subckt scmp out vcmr
-XC0 out vcmr cap_cmim w=5.11u l=5.11u
-XC1 out vcmr cap_cmim w=5.11u l=5.11u
-.ends
 
 .control
 set wr_vecnames

@@ -115,8 +115,10 @@ R1 to R13 come from the first review, C1 to C5 from the second.
      - Sampler offset at zero input can push a stage-2 forced residue out of
        range at ra = 1.90.
      - medium
-     - Not yet fixed; the zero-input offset at X1 is to stay within 10 mV
-       at 3 sigma.
+     - The zero-input offset at X1 is to stay within 10 mV at 3 sigma. Six
+       mismatch draws of the sampler alone at tt_1v00_27 (kit mismatch
+       models, seeds 1 to 6, a deck kept outside the project) gave 2.1 mV
+       rms; the radix mismatch runs do not yet include the sampler.
      - pending, until the radix bench includes the sampler
    * - C3
      - The first word after reset could come from an unsettled sampler.
@@ -137,5 +139,8 @@ R1 to R13 come from the first review, C1 to C5 from the second.
      - Nothing zeroes the input during calibration.
      - medium
      - Not yet fixed: a zeroing switch near ground inside the sampler,
-       driven by FEN.
+       driven by FEN. With 0.1 V at the input, the radix bench's forced-0
+       residue of stage 1 reached 0.55 V, beyond the 0.444 V range (the
+       radix deck at tt_1v00_27 with its sampler stand-in moved to 0.1 V
+       differential, a copy kept outside the project).
      - pending

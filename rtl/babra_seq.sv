@@ -63,7 +63,7 @@ module babra_seq (
   endfunction
 
   // WINDOWS, BY HALF CYCLE
-  logic h1, h2, h13, h15, reset1, reset2, idle1, settle2, cin_open, late;
+  logic h1, h2, h13, h15, reset1, reset2, idle1, settle2, cin_open;
   assign h1       = states(count, 0, 0);
   assign h2       = states(count, 1, 1);
   assign h13      = states(count, 12, 12);
@@ -73,27 +73,29 @@ module babra_seq (
   assign idle1    = states(count, 13, 16);      // h14 to h1
   assign settle2  = states(count, 12, 17);      // h13 to h2
   assign cin_open = states(count, 15, 16);      // h0, h1
-  assign late     = states(count, 13, 15);      // h14 to h0
 
   // FORCED FRAMES
-  logic force1, force2, force_bit;
+  // Latched in PH2 of h15, so the inputs are taken at its end.
+  logic force_enable, force_stage, force_bit, force1, force2;
 
-  always_ff @(posedge gap or negedge rstn)
+  always_latch
     if (!rstn) begin
-      force1    <= 1'b0;
-      force2    <= 1'b0;
-      force_bit <= 1'b0;
-    end else if (h15) begin
-      force1    <= fen && !fstg;
-      force2    <= fen && fstg;
-      force_bit <= fbit;
+      force_enable = 1'b0;
+      force_stage  = 1'b0;
+      force_bit    = 1'b0;
+    end else if (ph2 && h15) begin
+      force_enable = fen;
+      force_stage  = fstg;
+      force_bit    = fbit;
     end
+
+  assign force1 = force_enable && !force_stage;
+  assign force2 = force_enable && force_stage;
 
   // LOOKAHEAD DECISION
   // The decision of the last half cycle picks which threshold of the watching
   // pair gives the next bit.
-  logic [12:0] bits;
-  logic        decision;
+  logic previous, decision;
 
   always_comb
     if (h1)
@@ -101,25 +103,28 @@ module babra_seq (
     else if (h2 && force2)
       decision = force_bit;
     else if (!odd)
-      decision = bits[0] ? c2p : c2n;
+      decision = previous ? c2p : c2n;
     else
-      decision = bits[0] ? c1p : c1n;
+      decision = previous ? c1p : c1n;
 
-  // The word shifts at the ends of h1 to h13 only, through a latch-gated clock,
-  // and holds from h14 until the end of the next h1.
-  logic shift_enable, shift_clock;
-
-  always_latch
-    if (!gap) shift_enable = !late;
-
-  assign shift_clock = gap & shift_enable;
-
-  always_ff @(posedge shift_clock or negedge rstn)
-    if (!rstn) bits <= '0;
-    else       bits <= {bits[11:0], decision};
+  always_ff @(posedge gap or negedge rstn)
+    if (!rstn) previous <= 1'b0;
+    else       previous <= decision;
 
   // OUTPUT WORD
-  logic armed;
+  // Each bit has a latch of its own, open in the phase of its half cycle, so a
+  // gap moves one latch instead of a whole shift register. The word holds from
+  // the end of h13 until bit 1 opens again in the next h1.
+  logic [12:0] bits;
+
+  for (genvar k = 1; k <= 13; k++) begin : capture
+    always_latch
+      if ((k % 2 == 1 ? ph2 : ph1) && states(count, k - 1, k - 1))
+        bits[13 - k] = decision;
+  end
+
+  logic armed, h0;
+  assign h0 = states(count, 15, 15);
 
   always_ff @(posedge gap or negedge rstn)
     if (!rstn) begin
@@ -128,7 +133,7 @@ module babra_seq (
     end else begin
       if (h15) armed <= 1'b1;
       if (h13 && armed) rdy <= 1'b1;
-      else if (h1)      rdy <= 1'b0;
+      else if (h0)      rdy <= 1'b0;
     end
 
   assign raw = bits;

@@ -101,7 +101,7 @@ module babra_seq_tb;
     end
     b = ref_bit(h, (h == 1) ? 1'b0 : expected[0]);
     check("phase", 1'b1, b);
-    if (rdy !== (last_valid && running && (h >= 14 || h <= 1))) begin
+    if (rdy !== (last_valid && running && (h >= 14 || h == 0))) begin
       failures++;
       $display("FAIL h%0d: rdy %b", h, rdy);
     end

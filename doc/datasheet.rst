@@ -1,0 +1,69 @@
+BABRA datasheet
+===============
+
+BABRA converts a differential input of 0.8 Vpp full scale at 1 MS/s from an
+8 MHz two-phase clock, on a 0.95 to 1.10 V supply from -20 to 85 C. Each
+conversion takes 16 half cycles (h0 to h15) and gives 13 raw decisions, which
+the calibration engine weights with the two stage radices. The figures of this
+first cut are in the README's table, each with the run that made it.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 0.95 to 1.10 V
+   * - VINP, VINN
+     - analog in
+     - input, common mode 0.5 V, 0.8 Vpp differential full scale
+   * - VRP, VRN
+     - reference
+     - 0.2 V and 0 V; h = 0.2 V differential
+   * - VCMR
+     - reference
+     - 0.1 V, reset and virtual-ground level of every opamp
+   * - PH1, PH2
+     - clock in
+     - non-overlapping 8 MHz phases, PH1 high in even half cycles, gaps of 2 ns
+   * - RSTN
+     - in
+     - low: the sequencer parks in h1 with the sampler and both stages in reset
+   * - FEN, FSTG, FBIT
+     - in
+     - forced frame: enable, stage (0 for stage 1, 1 for stage 2) and bit;
+       taken at the end of h15 for the frame that follows
+   * - RAW[12:0]
+     - out
+     - raw decisions, RAW[12] = b1; valid while RDY is high
+   * - RDY
+     - out
+     - high from the end of h13 to the end of the next h1 (about 250 ns), for
+       every frame that started after RSTN rose
+
+Conversion
+----------
+
+The sampler tracks the input and stage 2 captures it on Cin at the end of h0.
+In h1 stage 2 holds X1 = Vin while stage 1 samples it with the decision of
+CMP0. From h2 the stages alternate: the one that amplifies makes the residue
+X(k+1) = ra (Xk + Dk h), and the other samples it with the next decision, which
+its comparator pair made one half cycle ahead. Bit bk is 1 when Xk is above
+zero. The code is the sum over k of (2 bk - 1) Wk, where Wk is the product of
+the radices of the residues made after bit k (W13 = 1, W1 = ra1^6 ra2^6), scaled
+by 1.82^12 / (ra1^6 ra2^6) so that it reads about 6590 codes per volt whatever
+the radices.
+
+A forced frame at zero input measures one radix. With FSTG = 0 the bit b1 is
+FBIT; with FSTG = 1 stage 1 samples X1 with both top plates on VCMR and b2 is
+FBIT. The word with the forced 1 less the word with the forced 0 is
+2 W(k+1) (ra estimate - ra), and the radix is updated by 2^-14 times that
+error, stage 1 and stage 2 in turn.
+
+The input must be held at zero differential during forced frames; the
+converter has no switch of its own for it yet.
