@@ -62,6 +62,11 @@ XCW0N s0n 0 cparasitic c=10f
 XCMP1 s1p s1n vrp vrn vrn vrp vcmr a1rst lat1 q1 q1b vb vdda 0 babra_cmp
 * CMP0, threshold zero
 XCMP0 s0p s0n vcmr vcmr vcmr vcmr vcmr srst lat1 q0 q0b vb vdd 0 babra_cmp
+* Sequencer inputs and their wires
+XLQ1 q1_seq q1 vdd 0 sg13g2_inv_1
+XLQ1B q1b_seq q1b vdd 0 sg13g2_inv_1
+XLQ0 q0_seq q0 vdd 0 sg13g2_inv_1
+XLQ0B q0b_seq q0b vdd 0 sg13g2_inv_1
 XCWQ1 q1 0 cparasitic c=5f
 XCWQ1B q1b 0 cparasitic c=5f
 XCWQ0 q0 0 cparasitic c=5f
@@ -175,6 +180,9 @@ if both = 4
   echo "power of the +h comparator over one conversion"
   print power_uw
 end
+
+* RUN TIME
+rusage everything
 .endc
 
 .end

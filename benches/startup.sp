@@ -50,6 +50,9 @@ meas tran iramp find i(vprobe) at=102u
 let iref_pct = 100 * iramp / op1.iwork
 echo "100 us ramp, current 2 us after it"
 print iref_pct
+
+* RUN TIME
+rusage everything
 .endc
 
 .end

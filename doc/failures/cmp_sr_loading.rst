@@ -26,4 +26,4 @@ Fix
 An inverter now sits between each StrongARM output and the SR latch, which
 became a NAND pair. The inverters see the same state at every evaluation, so
 the load is symmetric. With no mismatch the trip point is then within 0.4 mV
-of zero, and the spread follows the latch device sizes again.
+of zero for every tail size we tried.

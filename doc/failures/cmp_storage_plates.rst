@@ -28,5 +28,5 @@ Fix
 We store the latch-side plates at CML, about 0.27 V from a local NMOS diode
 fed by a VB mirror and decoupled by two unit caps. The plates can now fall by
 more than 0.5 V before a switch conducts. The same transient afterwards showed
-the latch inputs 3.1 mV apart for 3.4 mV at the preamp, and the worst plate
-level during the saturation was above 0 V.
+the latch inputs 3.1 mV apart for 3.4 mV at the preamp, and the lowest plate
+level during the saturation was -0.03 V, far from turning a switch on.
