@@ -4,9 +4,9 @@ PYTHON  ?= python3
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 BENCHES := startup stab settle radix thd noise cmpos adc
 
-.PHONY: all seq seq-update seq-test unit test sim layout cal model-check sndr clean
+.PHONY: all seq seq-update controls seq-test unit test sim layout cal model-check sndr clean
 
-all: seq
+all: seq controls
 
 # SEQUENCER NETLIST
 build/seq/stdcell.lib: $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
@@ -25,6 +25,13 @@ seq: build/seq/babra_seq.spice
 seq-update: build/seq/babra_seq.spice
 	cp $< spice/babra_seq.spice
 
+# BENCH CONTROL PATTERNS
+build/bench/radix_controls.spice: benches/radix_controls.py
+	mkdir -p build/bench
+	$(PYTHON) benches/radix_controls.py $@
+
+controls: build/bench/radix_controls.spice
+
 # RTL and gate netlist against the same self-checking testbench
 seq-test: build/seq/babra_seq.json
 	iverilog -g2012 -o build/seq/rtl.vvp rtl/babra_seq.sv tests/seq/babra_seq_tb.sv
@@ -40,7 +47,7 @@ unit:
 	$(PYTHON) -m unittest discover -s tests
 
 # WHOLE CHECK
-test: seq seq-test unit
+test: seq controls seq-test unit
 	signoff run $(CONFIG); status=$$?; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 

@@ -4,10 +4,11 @@
 * frame i starts with PH1 of its h0 at 1130 ns + i us, and its capture ends 61 ns later
 
 * SUPPLY AND REFERENCES
+* the references come up with the supply, as on the chip
 Vsupply vdd 0 pwl(0 0 100n {vdd})
-Vrp vrp_src 0 0.2
+Vrp vrp_src 0 pwl(0 0 100n 0.2)
 Vrn vrn_src 0 0
-Vcmr vcmr_src 0 0.1
+Vcmr vcmr_src 0 pwl(0 0 100n 0.1)
 Rrp vrp_src vrp 100
 Rrn vrn_src vrn 100
 Rcmr vcmr_src vcmr 100
@@ -65,9 +66,10 @@ Crdy rdy 0 5f
 * Looser step control than the other benches: the words need the residues to
 * 0.05 % at the ends of the half cycles, where every node has settled, and the
 * tighter reltol of 1e-4 doubles a run that already takes most of the CI time.
-* At ss_0v95_m20 the supply ramp then stops on 'timestep too small' unless
-* every node has 10 Gohm to ground, which leaks under 5 uV from a 1 pF node in
-* a half cycle.
+* At ss_0v95_m20 the supply ramp then stopped on 'timestep too small' while
+* the references stood at full value; they now ramp with the supply, and every
+* node has 10 Gohm to ground, which leaks under 5 uV from a 1 pF node in a
+* half cycle.
 .option reltol=1e-3 rshunt=1e10
 
 .control

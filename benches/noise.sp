@@ -103,6 +103,7 @@ Rdc18 bat6 xsmp.sumn 1meg noisy=0
 .nodeset v(a1p)={0.1+t1g*(vres-0.1)} v(a1n)={0.1+t1g*(vres-0.1)}
 .nodeset v(a2p)={0.1+(t2g+capa)*(vres-0.1)} v(a2n)={0.1+(t2g+capa)*(vres-0.1)}
 .nodeset v(xstg1.gp)=0.1 v(xstg1.gn)=0.1 v(xstg2.gp)=0.1 v(xstg2.gn)=0.1 v(xsmp.sump)=0.1 v(xsmp.sumn)=0.1
+.nodeset v(xsmp.xp)={0.25+vres/2} v(xsmp.xn)={0.25+vres/2}
 
 * PROBES
 * Each probe is the charge that a sampling event leaves, as a differential voltage across the sampling

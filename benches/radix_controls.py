@@ -1,11 +1,3 @@
-"""Writes benches/radix_controls.spice: the switch controls of four forced frames, as the sequencer times them.
-
-Each frame runs h0 to h3 and then h14 and h15, which hold both stages in reset, so a
-frame takes six half cycles instead of sixteen. The levels follow the sequencer's
-windows: a registered window changes at the start of a gap, a phase-gated one with
-its phase.
-"""
-
 import sys
 
 HALF = 62.5          # ns
@@ -18,6 +10,8 @@ GATE = 0.1           # ns, gate delay behind a phase edge
 
 SIGNALS = ("srst", "a1rst", "t1g", "t1h", "t1l", "t1z", "a2rst", "t2g", "t2h", "t2l", "capa", "cinc", "lat1", "lat2")
 
+# Each frame runs h0 to h3 and then h14 and h15, which hold both stages in
+# reset, so a frame takes six half cycles instead of sixteen.
 # stage and forced bit, with the bit that the lookahead gives the stage that samples next
 FRAMES = [((1, 1), 0), ((1, 0), 1), ((2, 1), 0), ((2, 0), 1)]
 

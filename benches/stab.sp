@@ -99,6 +99,8 @@ Rsnb xnb.sumn vcmr 10meg
 * The level shift stands as a source through 100 Mohm, which closes the sampler loop at DC only.
 Vsshift sxp sshift {0.466*(vdd-0.1)}
 Rsshift sshift ssum 100meg
+* Started from its working levels, the sampler half keeps its loop closed at the slow corner.
+.nodeset v(ssum)=0.1 v(sxp)={0.1+0.466*(vdd-0.1)} v(samp)={0.932*(vdd-0.1)-0.3} v(sout)={0.932*(vdd-0.1)-0.3}
 Rtpb xnb.topp vcmr 10meg
 Rtnb xnb.topn vcmr 10meg
 Rmpb xnb.m2p vcmr 10meg

@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed twice before design work by reviewers who had only the
-specification and the plan. Each finding below names the failing case they
-worked through, what we changed, and the bench that now covers it. Findings
-R1 to R13 come from the first review, C1 to C5 from the second.
+Two reviews of the plan, made from the specification and the plan alone,
+found the cases below. Each row gives the failing case, its severity, what we
+changed and the bench or run that covers it. R1 to R13 come from the first
+review (BABRA plan review), C1 to C5 from the second, which simulated nothing.
 
 .. list-table::
    :header-rows: 1

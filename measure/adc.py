@@ -1,8 +1,3 @@
-"""Words of the whole-converter bench: radix calibration on its own forced words, then the largest error.
-
-usage: python3 measure/adc.py [adc.txt]   (default: $SIGNOFF_DIR/adc.txt)
-"""
-
 import os
 import sys
 

@@ -1,19 +1,12 @@
-"""Stage radices from the residues of forced frames at zero input.
-
-usage: python3 measure/radix.py [radix.txt]   (default: $SIGNOFF_DIR/radix.txt)
-
-The file holds "name = value" lines: x2_forced1, x2_forced0 (stage-1 residue at the
-end of h2 with b1 forced to 1 and 0), x3_forced1, x3_forced0 (stage-2 residue at the
-end of h3 with b2 forced), low_stage1 and low_stage2 (lowest single-ended output in
-those half cycles).
-"""
-
 import math
 import os
 import re
 import sys
 
 HALF_REFERENCE = 0.2      # h, volts differential
+# The deck writes "name = value" lines: the stage-1 residue at the end of h2
+# with b1 forced to 1 and 0, the stage-2 residue at the end of h3 with b2
+# forced, and the lowest single-ended output in those half cycles.
 NAMES = ("x2_forced1", "x2_forced0", "x3_forced1", "x3_forced0", "low_stage1", "low_stage2")
 
 

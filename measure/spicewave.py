@@ -1,5 +1,3 @@
-"""Reading of ngspice wrdata files written with wr_vecnames and wr_singlescale."""
-
 import math
 import sys
 

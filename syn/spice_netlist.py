@@ -1,9 +1,3 @@
-"""Writes the sequencer's gate netlist as a SPICE subcircuit of kit standard cells.
-
-Reads the JSON netlist that syn/babra_seq.ys leaves in build/seq, takes each cell's
-port order from the kit's SPICE library, and puts an estimated wire load on every net.
-"""
-
 import json
 import os
 import re
