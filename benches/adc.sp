@@ -63,14 +63,14 @@ Crdy rdy 0 5f
 + v(fen) v(fstg) v(fbit) v(vinp) v(vinn) v(vdd) i(vsupply)
 + v(xadc.a1p) v(xadc.a1n) v(xadc.a2p) v(xadc.a2n) v(xadc.x0p) v(xadc.x0n)
 
-* Looser step control than the other benches: the words need the residues to
-* 0.05 % at the ends of the half cycles, where every node has settled, and the
-* tighter reltol of 1e-4 doubles a run that already takes most of the CI time.
-* At ss_0v95_m20 the supply ramp then stopped on 'timestep too small' while
-* the references stood at full value; they now ramp with the supply, and every
-* node has 10 Gohm to ground, which leaks under 5 uV from a 1 pF node in a
-* half cycle.
-.option reltol=1e-3 rshunt=1e10
+* Looser step control than the other benches, which run at reltol 1e-4: at
+* 2e-4 the residues at the ends of the half cycles stay within 0.1 mV and the
+* run takes about 33 minutes instead of 45. At 1e-3 the words moved by about
+* one LSB between runs. Every node has 10 Gohm to ground, which leaks under
+* 5 uV from a 1 pF node in a half cycle, and the references come up with the
+* supply; without either the ramp at ss_0v95_m20 stopped on 'timestep too
+* small'.
+.option reltol=2e-4 rshunt=1e10
 
 .control
 set wr_vecnames

@@ -19,7 +19,7 @@ FRAMES = [((1, 1), 0), ((1, 0), 1), ((2, 1), 0), ((2, 0), 1)]
 def levels(h, p1, p2, run, bit, zero):
     """Control levels for the sequencer state h while PH1 (p1), PH2 (p2) or neither is high."""
     return {
-        "srst": not run or h == 1,
+        "srst": h == 1 and (run or p2),
         "capa": run and h == 1,
         "cinc": p1 or h >= 2,
         "a2rst": not run or h >= 12 or h == 0 or (p1 and h >= 2),

@@ -31,7 +31,26 @@ yet), each from the `signoff sim` run named beside it. The model, the
 calibration engine and the layout are not built; their rows stand in
 `signoff/pending`, with every figure below that misses.
 
-RESULTS_TABLE
+| Row (limit) | tt_1v00_27 | ss_0v95_m20 | ff_1v10_85 | Bench, figure | Status |
+|---|---|---|---|---|---|
+| Largest conversion error, 10-bit LSB (1 at most) | ADC_TT | ADC_SS | ADC_FF | adc, err_lsb | ADC_STATUS |
+| Power, mW (2 at most, typical only) | 1.48 | | | adc, power_mw | met |
+| Stage-1 radix (1.75 to 1.90, 10 mismatch samples a corner) | 1.836 to 1.888 | 1.742 to 2.724 | 1.847 to 1.854 | radix, ra1 | missed at ss |
+| Stage-2 radix (1.75 to 1.90, 10 samples a corner) | 1.849 to 1.851 | 1.838 to 1.887 | 1.850 to 1.852 | radix, ra2 | met |
+| Stage-1 settling to 0.1 %, ns (50 at most) | 49.0 | 56.1 | 38.2 | settle, ts_ns | missed at ss |
+| Sampler THD, dB (-66 at most) | -85.0 | -84.1 | -79.2 | thd, thd_db | met |
+| Comparator offset, mean +-3 sigma, mV (+-8) | -4.6 to +3.6 (30 samples) | | | cmpos, offset_mv | met |
+| Input-referred noise, uV rms (250 at most) | 918 (earlier sampler) | 874 | 1011 | noise, vn_uv | missed |
+| Phase margin, worst loop, deg (60 at least) | 67.6 | 62.1 | 64.0 | stab, pm_deg | met |
+| Bias start-up, % of working point (95 to 105) | 99.95 to 100.0 | 99.93 to 100.0 | 99.97 to 100.0 | startup, iref_pct | met |
+| Calibrated SNDR and SFDR, model radix agreement, calibration engine rows | | | | model, cal benches | not built |
+
+Each figure comes from `signoff sim signoff/babra.toml BENCH --corner CORNER` on
+the commit that carries this table, except RUN_EXCEPTIONS. Other figures the
+benches print: the calibrated radices of the adc bench at typical are ra1 RA1 and
+ra2 RA2 with GAIN codes per volt, the first two words at +0.3 V differ by FIRST
+codes, and the sampler's track level is 0.518 V at typical (0.473 V at ss,
+0.606 V at ff).
 
 ## Use
 
