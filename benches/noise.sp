@@ -98,12 +98,15 @@ Rdc17 bat5 xsmp.sump 1meg noisy=0
 Rdc18 bat6 xsmp.sumn 1meg noisy=0
 
 * OPERATING POINT START
-* Without these the operating point of residue2 falls back to a transient run that ends unsettled.
+* Without these the operating point of residue1 and residue2 falls back to a transient run that ends unsettled.
 .nodeset v(x0p)={0.1+(1-srst)*(vres-0.1)} v(x0n)={0.1+(1-srst)*(vres-0.1)}
 .nodeset v(a1p)={0.1+t1g*(vres-0.1)} v(a1n)={0.1+t1g*(vres-0.1)}
 .nodeset v(a2p)={0.1+(t2g+capa)*(vres-0.1)} v(a2n)={0.1+(t2g+capa)*(vres-0.1)}
 .nodeset v(xstg1.gp)=0.1 v(xstg1.gn)=0.1 v(xstg2.gp)=0.1 v(xstg2.gn)=0.1 v(xsmp.sump)=0.1 v(xsmp.sumn)=0.1
 .nodeset v(xsmp.xp)={0.25+vres/2} v(xsmp.xn)={0.25+vres/2}
+* SMP amplifier outputs: X0 in track, 128/148 of the way from the clamped X0 to XP in reset.
+.nodeset v(xsmp.ampp)={0.1+(1-srst)*(vres-0.1)+srst*0.86*(vdd-0.1)}
+.nodeset v(xsmp.ampn)={0.1+(1-srst)*(vres-0.1)+srst*0.86*(vdd-0.1)}
 
 * PROBES
 * Each probe is the charge that a sampling event leaves, as a differential voltage across the sampling

@@ -84,7 +84,7 @@ XRZ mid OUT VSS rppd w=1u l=8u b=0 $ about 2.2 kohm, above 1/gm of XM6 so the ze
 * high, so at release the summing node dips about 20 mV below ground instead of 0.3 V.
 XR1 IN XP VSS rppd w=1u l=76u b=0 $ 20 kohm, noise against output current
 XR2 XP AMP VSS rppd w=1u l=76u b=0 $ equal to XR1 for unity gain
-XRS AMP OUT VSS rppd w=0.5u l=244u b=0 $ 128 kohm, 170 ns with the capture load
+XRS AMP OUT VSS rppd w=0.5u l=122u b=0 $ 64 kohm, 85 ns with the capture load, so X0 forgets its start within the track
 
 * LEVEL SHIFT
 XC1 XP SUM cap_cmim w=43.1u l=43.1u $ 2.79 pF, C1/(C1 + C2) = 0.466 puts the track level near 0.8 VDD - 0.3
