@@ -1,7 +1,7 @@
 * BABRA whole converter: supply ramp, reset release, normal, forced and level frames
 .include ../spice/babra_adc.spice
 
-* frame i starts with PH1 of its h0 at 1130 ns + i us, and its capture ends 61 ns later
+* frame i starts with PH1 of its h0 at 3130 ns + i us, and its capture ends 61 ns later
 
 * SUPPLY AND REFERENCES
 * the references come up with the supply, as on the chip
@@ -14,29 +14,30 @@ Rrn vrn_src vrn 100
 Rcmr vcmr_src vcmr 100
 
 * CLOCKS
-* 8 MHz, 200 ps edges, 2 ns gaps; PH2 of 222 ns holds the reset release
+* 8 MHz, 200 ps edges, 2 ns gaps
+* RSTN rises in a PH2, 2 us after the supply ramp, the time the bias is given to start
 Vph1 ph1_src 0 pulse(0 {vdd} 5n 0.2n 0.2n 60.3n 125n)
 Vph2 ph2_src 0 pulse(0 {vdd} 67.5n 0.2n 0.2n 60.3n 125n)
 Rph1 ph1_src ph1 50
 Rph2 ph2_src ph2 50
-Vrstn rstn_src 0 pwl(0 0 222n 0 222.2n {vdd})
+Vrstn rstn_src 0 pwl(0 0 2222n 0 2222.2n {vdd})
 Rrstn rstn_src rstn 1k
 
 * INPUT
 * frames 0 and 1 at +0.3 V, frames 2 to 5 forced at zero, then four levels
 * within 95 % of full scale, each level set in h1 of the frame before it
-Vinp vinp 0 pwl(0 0.650 2230n 0.650 2250n 0.500 6230n 0.500 6250n 0.690 7230n 0.690 7250n 0.475
-+ 8230n 0.475 8250n 0.310 9230n 0.310 9250n 0.525)
-Vinn vinn 0 pwl(0 0.350 2230n 0.350 2250n 0.500 6230n 0.500 6250n 0.310 7230n 0.310 7250n 0.525
-+ 8230n 0.525 8250n 0.690 9230n 0.690 9250n 0.475)
+Vinp vinp 0 pwl(0 0.650 4230n 0.650 4250n 0.500 8230n 0.500 8250n 0.690 9230n 0.690 9250n 0.475
++ 10230n 0.475 10250n 0.310 11230n 0.310 11250n 0.525)
+Vinn vinn 0 pwl(0 0.350 4230n 0.350 4250n 0.500 8230n 0.500 8250n 0.310 9230n 0.310 9250n 0.525
++ 10230n 0.525 10250n 0.690 11230n 0.690 11250n 0.475)
 Rinp vinp inp 100
 Rinn vinn inn 100
 
 * FORCING
 * set in the middle of the frame before; taken at the end of its h15
-Vfen fen_src 0 pwl(0 0 2630n 0 2640n {vdd} 6630n {vdd} 6640n 0)
-Vfstg fstg_src 0 pwl(0 0 4630n 0 4640n {vdd} 6630n {vdd} 6640n 0)
-Vfbit fbit_src 0 pwl(0 0 2630n 0 2640n {vdd} 3630n {vdd} 3640n 0 4630n 0 4640n {vdd} 5630n {vdd} 5640n 0)
+Vfen fen_src 0 pwl(0 0 4630n 0 4640n {vdd} 8630n {vdd} 8640n 0)
+Vfstg fstg_src 0 pwl(0 0 6630n 0 6640n {vdd} 8630n {vdd} 8640n 0)
+Vfbit fbit_src 0 pwl(0 0 4630n 0 4640n {vdd} 5630n {vdd} 5640n 0 6630n 0 6640n {vdd} 7630n {vdd} 7640n 0)
 Rfen fen_src fen 1k
 Rfstg fstg_src fstg 1k
 Rfbit fbit_src fbit 1k
@@ -64,31 +65,30 @@ Crdy rdy 0 5f
 + v(xadc.a1p) v(xadc.a1n) v(xadc.a2p) v(xadc.a2n) v(xadc.x0p) v(xadc.x0n)
 
 * Looser step control than the other benches, which run at reltol 1e-4: at
-* 2e-4 the residues at the ends of the half cycles stay within 0.1 mV and the
-* run takes about 33 minutes instead of 45. At 1e-3 the words moved by about
-* one LSB between runs. Every node has 10 Gohm to ground, which leaks under
-* 5 uV from a 1 pF node in a half cycle, and the references come up with the
-* supply; without either the ramp at ss_0v95_m20 stopped on 'timestep too
-* small'.
+* 2e-4 the residues at the ends of the half cycles stay within 0.1 mV, and a
+* run at 1e-3 read 1.73 LSB where 2e-4 read 1.63 on the same circuit. Every
+* node has 10 Gohm to ground, which leaks under 5 uV from a 1 pF node in a
+* half cycle, and the references come up with the supply; without either the
+* ramp at ss_0v95_m20 stopped on 'timestep too small'.
 .option reltol=2e-4 rshunt=1e10
 
 .control
 set wr_vecnames
 set wr_singlescale
-tran 10n 11.2u uic
+tran 10n 13.2u uic
 
 * power over the four level frames, supply current only
-meas tran supply_a avg i(vsupply) from=7130n to=11130n
-meas tran supply_v avg v(vdd) from=7130n to=11130n
+meas tran supply_a avg i(vsupply) from=9130n to=13130n
+meas tran supply_v avg v(vdd) from=9130n to=13130n
 let power_mw = -supply_a * supply_v * 1000
 
 * largest residue over every frame
 let res1 = v(xadc.a1p) - v(xadc.a1n)
 let res2 = v(xadc.a2p) - v(xadc.a2n)
-meas tran res1_max max res1 from=1130n to=11130n
-meas tran res1_min min res1 from=1130n to=11130n
-meas tran res2_max max res2 from=1130n to=11130n
-meas tran res2_min min res2 from=1130n to=11130n
+meas tran res1_max max res1 from=3130n to=13130n
+meas tran res1_min min res1 from=3130n to=13130n
+meas tran res2_max max res2 from=3130n to=13130n
+meas tran res2_min min res2 from=3130n to=13130n
 let residue_max_v = abs(res1_max)
 if abs(res1_min) > residue_max_v
   let residue_max_v = abs(res1_min)

@@ -6,7 +6,9 @@
 .include radix_controls.spice
 
 * four frames of h0 to h3, each followed by h14 and h15 in reset:
-* stage 1 forced to 1 and 0 (h0 at 380 ns and 755 ns), stage 2 forced to 1 and 0 (1130 ns, 1505 ns)
+* stage 1 forced to 1 and 0 (h0 at 2130 ns and 2505 ns), stage 2 forced to 1 and 0 (2880 ns, 3255 ns)
+* The frames start 2 us after the supply ramp, as the start-up row allows the bias: at ss_0v95_m20 VB
+* settles with about 0.4 us, and frames at 0.3 us ran the opamps at a fraction of their current.
 
 * SUPPLY AND REFERENCES
 Vsupply vdd 0 pwl(0 0 100n {vdd})
@@ -69,25 +71,25 @@ XCW9 vcmr 0 cparasitic c=60f
 .save v(a1p) v(a1n) v(a2p) v(a2n)
 
 .control
-tran 0.5n 1880n uic
+tran 0.5n 3630n uic
 
 * residues at the end of each forced half cycle, 1 ns before its phase falls
 let res1 = v(a1p) - v(a1n)
 let res2 = v(a2p) - v(a2n)
-meas tran x2_forced1 find res1 at=564.5n
-meas tran x2_forced0 find res1 at=939.5n
-meas tran x3_forced1 find res2 at=1377n
-meas tran x3_forced0 find res2 at=1752n
+meas tran x2_forced1 find res1 at=2314.5n
+meas tran x2_forced0 find res1 at=2689.5n
+meas tran x3_forced1 find res2 at=3127n
+meas tran x3_forced0 find res2 at=3502n
 
 * lowest single-ended output in those half cycles
-meas tran low1p_f1 min v(a1p) from=505n to=565.5n
-meas tran low1n_f1 min v(a1n) from=505n to=565.5n
-meas tran low1p_f0 min v(a1p) from=880n to=940.5n
-meas tran low1n_f0 min v(a1n) from=880n to=940.5n
-meas tran low2p_f1 min v(a2p) from=1317.5n to=1378n
-meas tran low2n_f1 min v(a2n) from=1317.5n to=1378n
-meas tran low2p_f0 min v(a2p) from=1692.5n to=1753n
-meas tran low2n_f0 min v(a2n) from=1692.5n to=1753n
+meas tran low1p_f1 min v(a1p) from=2255n to=2315.5n
+meas tran low1n_f1 min v(a1n) from=2255n to=2315.5n
+meas tran low1p_f0 min v(a1p) from=2630n to=2690.5n
+meas tran low1n_f0 min v(a1n) from=2630n to=2690.5n
+meas tran low2p_f1 min v(a2p) from=3067.5n to=3128n
+meas tran low2n_f1 min v(a2n) from=3067.5n to=3128n
+meas tran low2p_f0 min v(a2p) from=3442.5n to=3503n
+meas tran low2n_f0 min v(a2n) from=3442.5n to=3503n
 let low_stage1 = low1p_f1
 if low1n_f1 < low_stage1
   let low_stage1 = low1n_f1

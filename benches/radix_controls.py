@@ -4,7 +4,7 @@ HALF = 62.5          # ns
 GAP = 2.0            # ns, non-overlap
 EDGE = 0.2           # ns
 START = 5.0          # ns, first PH1 rise
-RESET_HALVES = 6     # bias start-up with every stage in reset
+RESET_HALVES = 34    # every stage in reset for 2 us after the supply ramp, the start-up row's time
 SETTLE = 0.5         # ns, register delay after a gap starts
 GATE = 0.1           # ns, gate delay behind a phase edge
 
