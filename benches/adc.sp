@@ -100,7 +100,7 @@ if abs(res2_min) > residue_max_v
   let residue_max_v = abs(res2_min)
 end
 print power_mw residue_max_v
-rusage elapsed totiter accept
+rusage time totiter accept
 
 linearize v(rdy) v(raw12) v(raw11) v(raw10) v(raw9) v(raw8) v(raw7) v(raw6) v(raw5) v(raw4) v(raw3) v(raw2) v(raw1) v(raw0) v(fen) v(fstg) v(fbit) v(vinp) v(vinn)
 wrdata adc.txt v(rdy) v(raw12) v(raw11) v(raw10) v(raw9) v(raw8) v(raw7) v(raw6) v(raw5) v(raw4) v(raw3) v(raw2) v(raw1) v(raw0) v(fen) v(fstg) v(fbit) v(vinp) v(vinn)

@@ -112,5 +112,5 @@ if low2n_f0 < low_stage2
 end
 print x2_forced1 x2_forced0 x3_forced1 x3_forced0 low_stage1 low_stage2 > radix.txt
 print x2_forced1 x2_forced0 x3_forced1 x3_forced0 low_stage1 low_stage2
-rusage elapsed totiter accept
+rusage time totiter accept
 .endc

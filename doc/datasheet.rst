@@ -33,7 +33,8 @@ Ports
      - non-overlapping 8 MHz phases, PH1 high in even half cycles, gaps of 2 ns
    * - RSTN
      - in
-     - low: the sequencer parks in h1 with the sampler and both stages in reset
+     - low: the sequencer parks in h1 with the sampler and both stages in reset;
+       must stay low for 2 us after the supply is up, while the bias settles
    * - FEN, FSTG, FBIT
      - in
      - forced frame: enable, stage (0 for stage 1, 1 for stage 2) and bit;

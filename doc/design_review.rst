@@ -50,7 +50,8 @@ review (BABRA plan review), C1 to C5 from the second, which simulated nothing.
      - A 13 us whole-converter run with 150 cells did not fit the CI time.
      - medium
      - Ten frames, a small sequencer, short forced frames in the model bench.
-     - every bench logs elapsed time and step count (rusage)
+     - every bench logs its analysis time and step count (rusage); the adc
+       run at typical takes about 47 minutes, so adc_runtime stays pending
    * - R6
      - Breaking one opamp of a pair reads 62 deg while the common-mode loop
        through CM2 has 52 deg.
@@ -83,8 +84,10 @@ review (BABRA plan review), C1 to C5 from the second, which simulated nothing.
        the first capture.
      - medium
      - While RSTN is low the sequencer parks in h1 with the sampler and both
-       stages in reset.
-     - adc starts from a supply ramp and prints first_frame_codes
+       stages in reset. RSTN must stay low for 2 us after the supply is up,
+       while the bias settles.
+     - adc starts from a supply ramp, releases RSTN 2 us later and prints
+       first_frame_codes
    * - R11
      - At ra = 1.90 the code wraps a 13-bit integer part, and at ra = 1.75
        the stage-2 update rate is 3.3 %.
@@ -124,8 +127,9 @@ review (BABRA plan review), C1 to C5 from the second, which simulated nothing.
      - The first word after reset could come from an unsettled sampler.
      - medium
      - The sequencer parks in h1 and continues with h2, so the first h0
-       follows 14 half cycles of tracking; RDY waits for a frame that
-       started after release.
+       follows 14 half cycles of tracking, and RDY waits for a frame that
+       started after release. The sampler output settles with 85 ns, so the
+       first capture does not keep the kick of the first track.
      - adc first_frame_codes, and the first word is in err_lsb
    * - C4
      - The engine could pair words of different forcing, because its clock

@@ -33,24 +33,26 @@ calibration engine and the layout are not built; their rows stand in
 
 | Row (limit) | tt_1v00_27 | ss_0v95_m20 | ff_1v10_85 | Bench, figure | Status |
 |---|---|---|---|---|---|
-| Largest conversion error, 10-bit LSB (1 at most) | ADC_TT | ADC_SS | ADC_FF | adc, err_lsb | ADC_STATUS |
-| Power, mW (2 at most, typical only) | 1.48 | | | adc, power_mw | met |
-| Stage-1 radix (1.75 to 1.90, 10 mismatch samples a corner) | 1.836 to 1.888 | 1.742 to 2.724 | 1.847 to 1.854 | radix, ra1 | missed at ss |
-| Stage-2 radix (1.75 to 1.90, 10 samples a corner) | 1.849 to 1.851 | 1.838 to 1.887 | 1.850 to 1.852 | radix, ra2 | met |
+| Largest conversion error, 10-bit LSB (1 at most) | 0.81 | 4.78 | 0.61 | adc, err_lsb | missed at ss |
+| Power, mW (2 at most, typical only) | 1.49 | | | adc, power_mw | met |
+| Stage-1 radix (1.75 to 1.90, 10 mismatch samples a corner) | 1.851 to 1.853 | 1.643 to 2.172 | 1.851 to 1.854 | radix, ra1 | missed at ss |
+| Stage-2 radix (1.75 to 1.90, 10 samples a corner) | 1.849 to 1.851 | 1.819 to 1.873 | 1.850 to 1.852 | radix, ra2 | met |
 | Stage-1 settling to 0.1 %, ns (50 at most) | 49.0 | 56.1 | 38.2 | settle, ts_ns | missed at ss |
-| Sampler THD, dB (-66 at most) | -85.0 | -84.1 | -79.2 | thd, thd_db | met |
-| Comparator offset, mean +-3 sigma, mV (+-8) | -4.6 to +3.6 (30 samples) | | | cmpos, offset_mv | met |
-| Input-referred noise, uV rms (250 at most) | 918 (earlier sampler) | 874 | 1011 | noise, vn_uv | missed |
-| Phase margin, worst loop, deg (60 at least) | 67.6 | 62.1 | 64.0 | stab, pm_deg | met |
+| Sampler THD, dB (-66 at most) | -85.1 | -83.2 | -79.3 | thd, thd_db | met |
+| Comparator offset, mean +-3 sigma, mV (+-8) | -4.6 to +3.5 (30 samples) | | | cmpos, offset_mv | met |
+| Input-referred noise, uV rms (250 at most) | 922 | 877 | 1016 | noise, vn_uv | missed |
+| Phase margin, worst loop, deg (60 at least) | 67.4 | 62.1 | 64.2 | stab, pm_deg | met |
 | Bias start-up, % of working point (95 to 105) | 99.95 to 100.0 | 99.93 to 100.0 | 99.97 to 100.0 | startup, iref_pct | met |
 | Calibrated SNDR and SFDR, model radix agreement, calibration engine rows | | | | model, cal benches | not built |
 
 Each figure comes from `signoff sim signoff/babra.toml BENCH --corner CORNER` on
-the commit that carries this table, except RUN_EXCEPTIONS. Other figures the
-benches print: the calibrated radices of the adc bench at typical are ra1 RA1 and
-ra2 RA2 with GAIN codes per volt, the first two words at +0.3 V differ by FIRST
-codes, and the sampler's track level is 0.518 V at typical (0.473 V at ss,
-0.606 V at ff).
+the circuits and decks of the commit that carries this table; only the
+logging line of the adc and radix decks changed after those runs. Other figures the
+benches print: the calibrated radices of the adc bench at typical are ra1 1.812
+and ra2 1.813 with 6347 codes per volt, the first two words at +0.3 V differ
+by 5.2 codes, and the sampler's track level is 0.517 V at typical (0.473 V at
+ss, 0.604 V at ff). The adc run at typical took 47 minutes and 33,799 steps
+while three other runs shared the machine.
 
 ## Use
 
