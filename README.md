@@ -27,7 +27,7 @@ radices are measured with forced frames and the code is rebuilt with them.
 This is the first cut: the whole converter runs in transistors and converts at
 typical, and every transistor row has its bench. Figures are from the
 schematic with junction areas and estimated wire loads (no layout is drawn
-yet), each from the `signoff sim` run named beside it. The model, the
+yet), each from the `signoff sim` runs named below the table. The model, the
 calibration engine and the layout are not built; their rows stand in
 `signoff/pending`, with every figure below that misses.
 
