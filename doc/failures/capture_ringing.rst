@@ -47,3 +47,10 @@ and F2 down to about 0.05 V at ss, near the edge of saturation for the sinks,
 and it was not run on the settle, stab, noise or adc benches. The cascodes
 need a current source of their own, so radix_stg1 at ss stays on the pending
 list.
+
+The same ringing sets the conversion error at ss. A copy of the adc deck at
+ss_0v95_m20 with more nodes saved (kept outside the project) showed the
+sampler output at each capture within 0.1 mV of its expected value, while the
+stage-2 output at the end of h1 was 4.9 mV low to 3.8 mV high against it, and
+6.3 mV apart between the first two frames at the same input. The adc bench
+reads 4.78 LSB there, and that row stays pending with radix_stg1.
