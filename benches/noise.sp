@@ -104,7 +104,7 @@ Rdc18 bat6 xsmp.sumn 1meg noisy=0
 .nodeset v(a2p)={0.1+(t2g+capa)*(vres-0.1)} v(a2n)={0.1+(t2g+capa)*(vres-0.1)}
 .nodeset v(xstg1.gp)=0.1 v(xstg1.gn)=0.1 v(xstg2.gp)=0.1 v(xstg2.gn)=0.1 v(xsmp.sump)=0.1 v(xsmp.sumn)=0.1
 .nodeset v(xsmp.xp)={0.25+vres/2} v(xsmp.xn)={0.25+vres/2}
-* SMP amplifier outputs: X0 in track, 128/148 of the way from the clamped X0 to XP in reset.
+* SMP amplifier outputs: X0 in track, and in reset a start level between the clamped X0 and XP
 .nodeset v(xsmp.ampp)={0.1+(1-srst)*(vres-0.1)+srst*0.86*(vdd-0.1)}
 .nodeset v(xsmp.ampn)={0.1+(1-srst)*(vres-0.1)+srst*0.86*(vdd-0.1)}
 
