@@ -24,11 +24,11 @@ Vrstn rstn_src 0 pwl(0 0 2222n 0 2222.2n {vdd})
 Rrstn rstn_src rstn 1k
 
 * INPUT
-* frames 0 and 1 at +0.3 V, frames 2 to 5 forced at zero, then four levels
-* within 95 % of full scale, each level set in h1 of the frame before it
-Vinp vinp 0 pwl(0 0.650 4230n 0.650 4250n 0.500 8230n 0.500 8250n 0.690 9230n 0.690 9250n 0.475
+* frames 0 and 1 at +0.3 V, frames 2 to 5 forced at +5 mV, the edge of the zero window that calibration
+* allows, then four levels within 95 % of full scale, each level set in h1 of the frame before it
+Vinp vinp 0 pwl(0 0.650 4230n 0.650 4250n 0.5025 8230n 0.5025 8250n 0.690 9230n 0.690 9250n 0.475
 + 10230n 0.475 10250n 0.310 11230n 0.310 11250n 0.525)
-Vinn vinn 0 pwl(0 0.350 4230n 0.350 4250n 0.500 8230n 0.500 8250n 0.310 9230n 0.310 9250n 0.525
+Vinn vinn 0 pwl(0 0.350 4230n 0.350 4250n 0.4975 8230n 0.4975 8250n 0.310 9230n 0.310 9250n 0.525
 + 10230n 0.525 10250n 0.690 11230n 0.690 11250n 0.475)
 Rinp vinp inp 100
 Rinn vinn inn 100
@@ -60,7 +60,7 @@ Cout1 raw1 0 5f
 Cout0 raw0 0 5f
 Crdy rdy 0 5f
 
-.save v(rdy) v(raw12) v(raw11) v(raw10) v(raw9) v(raw8) v(raw7) v(raw6) v(raw5) v(raw4) v(raw3) v(raw2) v(raw1) v(raw0)
+.save v(ph1) v(ph2) v(rdy) v(raw12) v(raw11) v(raw10) v(raw9) v(raw8) v(raw7) v(raw6) v(raw5) v(raw4) v(raw3) v(raw2) v(raw1) v(raw0)
 + v(fen) v(fstg) v(fbit) v(vinp) v(vinn) v(vdd) i(vsupply)
 + v(xadc.a1p) v(xadc.a1n) v(xadc.a2p) v(xadc.a2n) v(xadc.x0p) v(xadc.x0n)
 
@@ -70,7 +70,7 @@ Crdy rdy 0 5f
 * node has 1 Gohm to ground, which leaks under 30 uV from a 1 pF node at 0.5 V
 * in a half cycle, and the references come up with the supply. With 10 Gohm
 * the ramp at ss_0v95_m20 stopped on 'timestep too small' at 87 ns.
-.option reltol=2e-4 rshunt=1e9
+.option reltol=2e-4 rshunt=1e9 klu
 
 .control
 set wr_vecnames
@@ -82,26 +82,11 @@ meas tran supply_a avg i(vsupply) from=9130n to=13130n
 meas tran supply_v avg v(vdd) from=9130n to=13130n
 let power_mw = -supply_a * supply_v * 1000
 
-* largest residue over every frame
-let res1 = v(xadc.a1p) - v(xadc.a1n)
-let res2 = v(xadc.a2p) - v(xadc.a2n)
-meas tran res1_max max res1 from=3130n to=13130n
-meas tran res1_min min res1 from=3130n to=13130n
-meas tran res2_max max res2 from=3130n to=13130n
-meas tran res2_min min res2 from=3130n to=13130n
-let residue_max_v = abs(res1_max)
-if abs(res1_min) > residue_max_v
-  let residue_max_v = abs(res1_min)
-end
-if abs(res2_max) > residue_max_v
-  let residue_max_v = abs(res2_max)
-end
-if abs(res2_min) > residue_max_v
-  let residue_max_v = abs(res2_min)
-end
-print power_mw residue_max_v
+print power_mw
 rusage time totiter accept
 
-linearize v(rdy) v(raw12) v(raw11) v(raw10) v(raw9) v(raw8) v(raw7) v(raw6) v(raw5) v(raw4) v(raw3) v(raw2) v(raw1) v(raw0) v(fen) v(fstg) v(fbit) v(vinp) v(vinn)
-wrdata adc.txt v(rdy) v(raw12) v(raw11) v(raw10) v(raw9) v(raw8) v(raw7) v(raw6) v(raw5) v(raw4) v(raw3) v(raw2) v(raw1) v(raw0) v(fen) v(fstg) v(fbit) v(vinp) v(vinn)
+let res1 = v(xadc.a1p) - v(xadc.a1n)
+let res2 = v(xadc.a2p) - v(xadc.a2n)
+linearize v(ph1) v(ph2) res1 res2 v(rdy) v(raw12) v(raw11) v(raw10) v(raw9) v(raw8) v(raw7) v(raw6) v(raw5) v(raw4) v(raw3) v(raw2) v(raw1) v(raw0) v(fen) v(fstg) v(fbit) v(vinp) v(vinn)
+wrdata adc.txt v(ph1) v(ph2) res1 res2 v(rdy) v(raw12) v(raw11) v(raw10) v(raw9) v(raw8) v(raw7) v(raw6) v(raw5) v(raw4) v(raw3) v(raw2) v(raw1) v(raw0) v(fen) v(fstg) v(fbit) v(vinp) v(vinn)
 .endc

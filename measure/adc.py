@@ -16,6 +16,7 @@ GAIN_NOMINAL = 6590.0        # codes per volt at radix 1.82
 GAIN_BOUND = 0.05
 FULL_SCALE = 0.8
 LSB_DIVISIONS = 1024
+LEAD = 0.3e-9                # a residue is read at least this long before its phase falls
 
 
 class MeasureError(Exception):
@@ -44,6 +45,30 @@ def read_words(table):
         vin = wave.at(time, table["v(vinp)"], capture) - wave.at(time, table["v(vinn)"], capture)
         words.append({"time": edge, "bits": bits, "vin": vin, **level})
     return words
+
+
+# SETTLED RESIDUES
+def settled_residues(table, earliest=0.0):
+    """Each stage's residue at the end of its amplify phases (stage 1 in PH1, stage 2 in PH2), from earliest on.
+
+    The value is the last sample at least LEAD before the phase falls, so the switching that follows is never read."""
+    found = []
+    for phase, residue in (("v(ph1)", "res1"), ("v(ph2)", "res2")):
+        time, clock, values = table["time"], table[phase], table[residue]
+        threshold = float(numpy.max(clock)) / 2
+        if threshold < 0.25:
+            raise MeasureError(f"{phase} never rose")
+        falling = numpy.nonzero((clock[:-1] >= threshold) & (clock[1:] < threshold))[0]
+        for index in falling:
+            share = (clock[index] - threshold) / (clock[index] - clock[index + 1])
+            edge = float(time[index] + share * (time[index + 1] - time[index]))
+            before = numpy.nonzero(time <= edge - LEAD)[0]
+            if edge < earliest or len(before) == 0:
+                continue
+            found.append(float(values[before[-1]]))
+    if not found:
+        raise MeasureError("no amplify phase ended inside the record")
+    return found
 
 
 # WEIGHTS AND CODES
@@ -138,14 +163,16 @@ def main(argv):
     path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "adc.txt")
     try:
         table = wave.read(path)
-        for name in ["time", "v(rdy)", "v(fen)", "v(fstg)", "v(fbit)", "v(vinp)", "v(vinn)"] + [f"v(raw{k})" for k in range(BITS)]:
+        for name in ["time", "v(rdy)", "v(fen)", "v(fstg)", "v(fbit)", "v(vinp)", "v(vinn)", "v(ph1)", "v(ph2)", "res1", "res2"] + [f"v(raw{k})" for k in range(BITS)]:
             if name not in table:
                 raise MeasureError(f"{path} has no column {name}")
         words = read_words(table)
+        residues = settled_residues(table, earliest=words[0]["time"] - 14 * HALF) if words else []
         for word in words:
             print(f"word at {word['time'] * 1e9:.1f} ns: {''.join(map(str, word['bits']))} vin {word['vin']:+.4f} "
                   f"fen {word['fen']} fstg {word['fstg']} fbit {word['fbit']}")
         figures = measure(words)
+        figures["residue_max_v"] = max(abs(value) for value in residues)
     except (wave.WaveError, MeasureError) as error:
         wave.fail(str(error))
     for name, value in figures.items():

@@ -105,6 +105,37 @@ class LargestError(unittest.TestCase):
         self.assertAlmostEqual(adc.largest_error(vin, first)[0], adc.largest_error(vin, last)[0])
 
 
+def clocked_table(end1, end2, spike=0.6):
+    """Two periods of PH1 and PH2 on a 1 ns grid; each residue holds its end value before its phase falls
+    and jumps to spike right after, as the switching would."""
+    time = numpy.arange(0, 250e-9, 1e-9)
+    where = numpy.mod(time, 125e-9)
+    ph1 = numpy.where((where >= 5e-9) & (where < 65.5e-9), 1.0, 0.0)
+    ph2 = numpy.where((where >= 67.5e-9) & (where < 127.8e-9 - 2e-9), 1.0, 0.0)
+    res1 = numpy.where(where < 65.5e-9, end1, spike)
+    res2 = numpy.where((where >= 67.5e-9) & (where < 125.8e-9), end2, -spike)
+    return {"time": time, "v(ph1)": ph1, "v(ph2)": ph2, "res1": res1, "res2": res2}
+
+
+class SettledResidue(unittest.TestCase):
+    def test_ends_of_phases_not_spikes(self):
+        found = adc.settled_residues(clocked_table(0.3, -0.2))
+        self.assertAlmostEqual(max(abs(value) for value in found), 0.3)
+
+    def test_each_stage_on_its_own_phase(self):
+        for end1, end2 in [(0.1, -0.4), (0.4, -0.1)]:
+            found = adc.settled_residues(clocked_table(end1, end2))
+            self.assertAlmostEqual(max(abs(value) for value in found), max(abs(end1), abs(end2)))
+            self.assertIn(end1, found)
+            self.assertIn(end2, found)
+
+    def test_flat_clock_fails(self):
+        table = clocked_table(0.3, -0.2)
+        table["v(ph2)"] = numpy.zeros_like(table["time"])
+        with self.assertRaises(adc.MeasureError):
+            adc.settled_residues(table)
+
+
 class Files(unittest.TestCase):
     def run_script(self, text):
         with tempfile.TemporaryDirectory() as folder:
