@@ -150,9 +150,8 @@ module babra_seq (
   // The capture window closes half a nanosecond into the gap after h1, just
   // after stage 1 has sampled X1; held to PH1 of h2 it would glitch again at
   // the end of h2, while stage 2 samples. While RSTN is low the count rests in
-  // h1 and the sampler resets in every PH2 only, so its bootstrap capacitors
-  // charge in between and the first frame starts from an ordinary reset.
-  assign srst  = h1 && (rstn || ph2);
+  // h1, so the sampler stays in reset.
+  assign srst  = h1;
   assign capa  = rstn && h1;
   assign cinc  = ph1 || !cin_open;
 

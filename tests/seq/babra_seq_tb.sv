@@ -34,7 +34,7 @@ module babra_seq_tb;
     p1 = in_phase && even_k;
     p2 = in_phase && odd_k;
     // k is the half cycle whose phase or leading gap this is
-    s  = (!run && p2) || (run && k == 1);
+    s  = k == 1;
     ca = run && k == 1;
     ci = p1 || k >= 2;
     r2 = !run || k >= 12 || k == 0 || (p1 && k >= 2);
