@@ -72,6 +72,9 @@ XCWQ1B q1b 0 cparasitic c=5f
 XCWQ0 q0 0 cparasitic c=5f
 XCWQ0B q0b 0 cparasitic c=5f
 
+* Storage plates float while their switches are open, and 1 Tohm on every node keeps the KLU matrix well conditioned.
+.option klu rshunt=1e12
+
 .control
 save v(q1) v(q0) v(lat1) v(vdda) i(vdda)
 echo "+h comparator: stored at 0.1 V in h3, compared in h4 at the residue common mode (offset_mv)"

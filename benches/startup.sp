@@ -27,6 +27,8 @@ VPROBE probe 0 0
 
 .nodeset v(vb)={vdd-0.6} v(xbias.vn)=0.4
 
+.option klu
+
 .control
 save i(vprobe) v(vb) v(vdd)
 
