@@ -1,4 +1,5 @@
 CONFIG  := signoff/babra.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt_1v00_27
 PYTHON  ?= python3
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
@@ -48,7 +49,7 @@ unit:
 
 # WHOLE CHECK
 test: seq controls seq-test unit
-	signoff run $(CONFIG); status=$$?; \
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 # ONE CORNER

@@ -5,6 +5,9 @@ Two reviews of the plan, made from the specification and the plan alone,
 found the cases below. Each row gives the failing case, its severity, what we
 changed and the bench or run that covers it. R1 to R13 come from the first
 review (BABRA plan review), C1 to C5 from the second, which simulated nothing.
+D1 to D10 come from the review of the first transistor cut, which read its
+netlists, waveforms and CI run, and P1 to P5 from one more review of the plan
+as changed after it.
 
 .. list-table::
    :header-rows: 1
@@ -148,3 +151,118 @@ review (BABRA plan review), C1 to C5 from the second, which simulated nothing.
        radix deck at tt_1v00_27 with its sampler stand-in moved to 0.1 V
        differential, a copy kept outside the project).
      - pending
+   * - D1
+     - The opamp's folded-cascode sinks sit in triode and starve the cascodes
+       at ss_0v95_m20 (8 uA each), so the capture loop rings for the whole
+       half cycle: ra1 1.643 to 2.172, settle 56.1 ns, err_lsb 4.78.
+     - high
+     - Sinks ratioed to the tail from the same reference, saturated with
+       50 mV of margin at the slow corner, and a decoupled replica bias for
+       the cascode gate.
+     - radix at every corner with 10 samples, settle at every corner, stab
+       prints the saturation margins at rest and the recovery of F1 and F2
+   * - D2
+     - Noise is 922 uV against 250 uV. The reset output of the previous stage
+       is the bottom-plate level of the stage that amplifies, and the reset
+       divider gives its noise a gain of 3.
+     - high
+     - A per-event noise budget with its conditions: excess factor 1.5 or
+       less, Cc sized for noise, a reset level with a noise gain of 1, a
+       larger Coff, a quieter sampler.
+     - noise at every corner prints each event's share and the last
+       decade's part
+   * - D3
+     - Forced frames measure the reference gain (1.851), which the top-plate
+       parasitics lift above the signal gain that calibration converges on
+       (1.812).
+     - high
+     - ra1 and ra2 are slopes between two D = 0 frames through the real
+       sampler, capture and hold; the forced frames' gains print beside them
+       as ra1_ref and ra2_ref. Stage 2 carries a dummy of stage 1's zero
+       switch.
+     - radix prints ra1, ra2, ra1_ref, ra2_ref and their ratios
+   * - D4
+     - THD was judged on the sampler output with a resistor standing in for
+       stage 2, while the held sample X1 at ff_1v10_85 showed about -63 dB of
+       third harmonic.
+     - high
+     - thd_db is taken from X1 at the end of h1 with the real stages and
+       comparators.
+     - thd at every corner, with the amplitude of X1 printed and checked
+   * - D5
+     - The settle bench reached residues of 0.35 to 0.43 V and read its final
+       value at the end of the phase.
+     - medium
+     - Residues of 0.44 V are reached or the bench fails, and the final
+       value comes from an amplify phase held two more half cycles.
+     - settle prints the residue it reached
+   * - D6
+     - The adc run took 38 to 41 minutes in CI, and the sequencer's 98 cells
+       are three quarters of each step.
+     - medium
+     - Whole-converter rows first in the lock, KLU in the transient decks, a
+       smaller sequencer, faults on short checks.
+     - every deck logs its analysis time; adc_runtime stays pending until
+       the run takes 20 minutes alone
+   * - D7
+     - Forced frames cannot be zeroed inside the converter, and a rail left
+       on the input corrupts ra1.
+     - medium
+     - No zeroing switch. The controller presents a zero within +-5 mV, and
+       the engine rejects a pair outside a widened radix interval or one
+       whose forced word never changes its later decisions.
+     - adc runs its forced frames at +5 mV; the engine's bench, not built
+       yet (pending)
+   * - D8
+     - The first word after RSTN was 42 codes off the second at
+       ss_0v95_m20.
+     - medium
+     - Mended with the capture ringing of D1; the two words must agree
+       within 5 codes at every corner.
+     - adc first_frame_codes, project row first_frame
+   * - D9
+     - residue_max_v took the peak over all time, switching spikes included.
+     - low
+     - The largest residue is read at the end of each amplify half cycle.
+     - adc residue_max_v
+   * - D10
+     - The sampler's bootstrapped pull-up did nothing.
+     - low
+     - Removed, with the plain pull-up kept.
+     - thd and the adc bench's first word
+   * - P1
+     - A D = 0 ratio at one input includes the stage offset, so a true 1.82
+       could read 1.72 to 1.92.
+     - high
+     - Two D = 0 frames at about +60 mV and -60 mV; the slope is the gain
+       and the intercept the offset.
+     - radix prints ra1, ra2, offset1_mv and offset2_mv
+   * - P2
+     - A zero window of +-30 mV lets a stage-2 forced residue clip at
+       ra = 1.82.
+     - high
+     - A +-5 mV window, the sampler offset held to 5 mV at 3 sigma, and a
+       reject on forced words whose later decisions never change.
+     - radix smp_offset_mv with the project row sampler_offset; the engine's
+       rules wait for the engine (pending)
+   * - P3
+     - A reject bound drawn at 1.75 and 1.90 rejects half of the good pairs
+       at those radices.
+     - high
+     - The bound is 2 W(k+1) [ra_est - 1.95, ra_est - 1.70] widened by 16
+       codes.
+     - the engine's bench, not built yet (pending)
+   * - P4
+     - A quarter of a pair side cannot keep the cascodes on while the output
+       slews 0.62 V.
+     - medium
+     - The cascodes may cut off while slewing, but F1 and F2 recover within
+       15 ns and the loop does not ring afterwards.
+     - stab prints the recovery of F1 and F2 after the largest step; settle
+       at every corner
+   * - P5
+     - The noise table's opamp terms were below their own formula.
+     - medium
+     - The budget uses gamma nf kT/(beta Cc) for every opamp term, about
+       225 uV in all.
+     - noise prints each event's share beside the budget
