@@ -16,6 +16,11 @@ RRP vrp_src vrp 100
 RRN vrn_src vrn 100
 RCMR vcmr_src vcmr 100
 XBIAS vb vdd 0 babra_bias
+* reference lines across the converter, as its top level loads them; bare, the 100 ohm source left vrp
+* a sub-picosecond node, and the run at ff, 0.95 V, -20 C stopped on 'timestep too small' at 813 ns
+XCWRP vrp 0 cparasitic c=60f
+XCWRN vrn 0 cparasitic c=60f
+XCWCM vcmr 0 cparasitic c=60f
 
 * CLOCKS
 * PH1 is high in even half cycles, 2 ns gaps either side. PH2 drives nothing here.
