@@ -1,0 +1,428 @@
+import os
+import sys
+
+KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
+sys.path += [os.path.join(KIT, "python"), os.path.join(KIT, "python", "pycell4klayout-api", "source", "python")]
+
+import klayout.db as db
+import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
+
+# SIZES OF THE SCHEMATIC
+UNIT = 5.11                      # cap_cmim side, 40 fF
+CS_UNITS, CM1_UNITS, CM2_UNITS = 40, 31, 9
+ARRAY_COLUMNS, ARRAY_ROWS = 16, 10
+COFF = 25.6
+OTA_CB, OTA_CC = 25.6, 26.0
+RB_WIDTH, RB_LENGTH, RB_BENDS = 0.5, 800.0, 31
+
+# name: (kind, w, l, ng, drain, gate, source, bulk)
+MDAC_DEVICES = {
+    "MIBTGP": ("pmos", 1.0, 0.13, 1, "TGB", "TG", "VDD", "VDD"),
+    "MIBTGN": ("nmos", 0.5, 0.13, 1, "TGB", "TG", "VSS", "VSS"),
+    "MGPTG1": ("pmos", 4.0, 0.13, 1, "TGM", "TGB", "VDD", "VDD"),
+    "MGPTG2": ("pmos", 4.0, 0.13, 1, "TGI", "RST", "TGM", "VDD"),
+    "MGNTG1": ("nmos", 0.5, 0.13, 1, "TGI", "TGB", "VSS", "VSS"),
+    "MGNTG2": ("nmos", 4.0, 0.13, 1, "TGI", "RST", "VSS", "VSS"),
+}
+SIDE_DEVICES = {                 # {s} is P or N, {o} the other side
+    "MTG": ("nmos", 10.0, 0.13, 2, "TOP{s}", "TGI", "SUM{s}", "VSS"),
+    "MTH": ("nmos", 4.0, 0.13, 1, "TOP{s}", "TH", "VR{s}", "VSS"),
+    "MTL": ("nmos", 4.0, 0.13, 1, "TOP{s}", "TL", "VR{o}", "VSS"),
+    "MTZ": ("nmos", 2.0, 0.13, 1, "TOP{s}", "TZ", "VCMR", "VSS"),
+    "MRS": ("nmos", 4.0, 0.13, 1, "SUM{s}", "RST", "VCMR", "VSS"),
+    "MRO": ("nmos", 1.0, 0.13, 1, "OUT{s}", "RST", "G{s}", "VSS"),
+    "MRG": ("nmos", 2.0, 0.13, 1, "G{s}", "RST", "VCMR", "VSS"),
+}
+OTA_DEVICES = {                  # {a} is the opamp's prefix for its own nets
+    "M11": ("pmos", 4.0, 1.0, 1, "{a}NB", "VB", "VDD", "VDD"),
+    "M10": ("nmos", 4.0, 1.0, 1, "{a}NB", "{a}NB", "VSS", "VSS"),
+    "M12": ("pmos", 2.0, 1.0, 1, "{a}NC", "VB", "VDD", "VDD"),
+    "M13": ("nmos", 1.0, 2.0, 1, "{a}NC", "{a}NC", "VSS", "VSS"),
+    "M5": ("pmos", 64.0, 1.0, 16, "{a}TAIL", "VB", "VDD", "VDD"),
+    "M1": ("pmos", 80.0, 0.4, 16, "{a}F1", "{inn}", "{a}TAIL", "{a}TAIL"),
+    "M2": ("pmos", 80.0, 0.4, 16, "{a}F2", "{inp}", "{a}TAIL", "{a}TAIL"),
+    "M3": ("nmos", 48.0, 1.0, 12, "{a}F1", "{a}NB", "VSS", "VSS"),
+    "M4": ("nmos", 48.0, 1.0, 12, "{a}F2", "{a}NB", "VSS", "VSS"),
+    "M14": ("nmos", 10.0, 0.3, 2, "{a}D1", "{a}NC", "{a}F1", "VSS"),
+    "M15": ("nmos", 10.0, 0.3, 2, "{a}X", "{a}NC", "{a}F2", "VSS"),
+    "M16": ("pmos", 8.0, 1.0, 2, "{a}D1", "{a}D1", "VDD", "VDD"),
+    "M17": ("pmos", 8.0, 1.0, 2, "{a}X", "{a}D1", "VDD", "VDD"),
+    "M7": ("pmos", 48.0, 0.5, 12, "{out}", "{a}X", "VDD", "VDD"),
+    "M6": ("nmos", 48.0, 1.0, 12, "{out}", "{a}NG", "VSS", "VSS"),
+}
+
+# The kit's rppd takes l for each straight part, and the extraction counts 1.18 um more in each bend, so
+# the parts are shortened until the extracted length equals the schematic's.
+RB_BEND = 1.18
+OTA_RB = dict(w=f"{RB_WIDTH:g}u", l=f"{round((RB_LENGTH - RB_BENDS * RB_BEND) / (RB_BENDS + 1), 2):g}u", b=RB_BENDS)
+
+# PLACEMENT PITCHES, UM
+PITCH = 7.0                      # array unit pitch in x and y
+TRACK = 0.7                      # channel track pitch
+GAP = 1.6                        # between devices of a row
+PORTS = "INP INN OUTP OUTN VRP VRN VCMR RST TG TH TL TZ VB VDD VSS".split()
+
+L = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
+    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
+    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
+    "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0),
+}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
+
+layout = db.Layout()
+layout.technology_name = "sg13g2"
+layout.dbu = 0.001
+top = layout.create_cell("babra_mdac1")
+
+
+def nm(value):
+    return int(round(value * 1000))
+
+
+def box(layer, x0, y0, x1, y1, cell=None):
+    (cell or top).shapes(layout.layer(*L[layer])).insert(db.Box(nm(min(x0, x1)), nm(min(y0, y1)), nm(max(x0, x1)), nm(max(y0, y1))))
+
+
+def square(layer, x, y, half):
+    box(layer, x - half, y - half, x + half, y + half)
+
+
+def via(lower, x, y, lower_along="y", upper_along="y"):
+    """One via from metal `lower` to the metal above; each pad is long in the direction of its wire."""
+    index = METALS.index(lower)
+    cut = VIAS[index]
+    if cut == "TopVia1":
+        square(cut, x, y, 0.21)
+        square("Metal5", x, y, 0.31)
+        square("TopMetal1", x, y, 0.82)
+    elif cut == "TopVia2":
+        square(cut, x, y, 0.45)
+        square("TopMetal1", x, y, 0.95)
+        square("TopMetal2", x, y, 1.0)
+    else:
+        square(cut, x, y, 0.095)
+        for metal, along in ((METALS[index], lower_along), (METALS[index + 1], upper_along)):
+            across, length = (0.11, 0.145) if metal == "Metal1" else (0.1, 0.38)
+            if along == "y":
+                box(metal, x - across, y - length, x + across, y + length)
+            else:
+                box(metal, x - length, y - across, x + length, y + across)
+
+
+def stack(lower, upper, x, y):
+    for index in range(METALS.index(lower), METALS.index(upper)):
+        via(METALS[index], x, y)
+
+
+def label(layer, x, y, text):
+    number = L[layer][0]
+    top.shapes(layout.layer(number, 25)).insert(db.Text(text, db.Trans(nm(x), nm(y))))
+    top.shapes(layout.layer(number, 2)).insert(db.Box(nm(x - 0.1), nm(y - 0.1), nm(x + 0.1), nm(y + 0.1)))
+    top.shapes(layout.layer(number, 2)).insert(db.Text(text, db.Trans(nm(x), nm(y))))
+
+
+variants = {}
+
+
+def pcell(name, **params):
+    key = (name, tuple(sorted(params.items())))
+    if key not in variants:
+        variants[key] = layout.create_cell(name, "SG13_dev", params)
+    return variants[key]
+
+
+def place(cell, x, y, rotation=0):
+    top.insert(db.CellInstArray(cell.cell_index(), db.Trans(rotation, False, nm(x), nm(y))))
+
+
+def shapes_of(cell, layer):
+    return sorted((shape.bbox() for shape in cell.shapes(layout.layer(*L[layer])).each()), key=lambda b: (b.left, b.bottom))
+
+
+# DEVICES WITH THEIR OWN STRAPS
+class Pin:
+    def __init__(self, net, x, y, layer):
+        self.net, self.x, self.y, self.layer = net, x, y, layer
+
+
+def mos(kind, w, l, ng, drain, gate, source, x, y):
+    """A transistor whose lower left active corner is at (x, y); returns its width and pins on Metal2."""
+    cell = pcell(kind, w=f"{w:g}u", l=f"{l:g}u", ng=ng)
+    place(cell, x, y)
+    finger = w / ng
+    columns = []
+    for shape in shapes_of(cell, "Metal1"):
+        centre = (shape.left + shape.right) / 2000
+        if shape.height() > 0 and all(abs(centre - seen) > 0.01 for seen in columns):
+            columns.append(centre)
+    columns.sort()
+    gates = sorted({(shape.left / 1000, shape.right / 1000) for shape in shapes_of(cell, "GatPoly")})
+    activ = max(shapes_of(cell, "Activ"), key=lambda b: b.area())
+    right = x + activ.right / 1000
+
+    # gate bar above the fingers
+    bar0, bar1 = y + finger + 0.15, y + finger + 0.55
+    left_poly = x + min(g[0] for g in gates) - 0.1
+    right_poly = x + max(g[1] for g in gates) + 0.1
+    if right_poly - left_poly < 0.3:
+        middle = (left_poly + right_poly) / 2
+        left_poly, right_poly = middle - 0.15, middle + 0.15
+    box("GatPoly", left_poly, bar0, right_poly, bar1)
+    gate_x = right + 0.45
+    box("Metal1", left_poly, bar0 + 0.07, gate_x + 0.15, bar1 - 0.07)
+    for g0, g1 in gates:
+        centre = x + (g0 + g1) / 2
+        if ng == 1:
+            centre = (left_poly + right_poly) / 2
+        square("Cont", centre, (bar0 + bar1) / 2, 0.08)
+    via("Metal1", gate_x, (bar0 + bar1) / 2)
+    pins = [Pin(gate, gate_x, (bar0 + bar1) / 2, "Metal2")]
+
+    # source and drain straps
+    heights = {"s": y + finger * 0.3, "d": y + finger * 0.7}
+    if ng == 1:
+        heights = {"s": y + finger / 2, "d": y + finger / 2}
+    for index, column in enumerate(columns):
+        role = "s" if index % 2 == 0 else "d"
+        via("Metal1", x + column, heights[role])
+    for role, net in (("s", source), ("d", drain)):
+        own = [x + c for i, c in enumerate(columns) if (i % 2 == 0) == (role == "s")]
+        box("Metal2", own[0] - 0.1, heights[role] - 0.145, own[-1] + 0.1, heights[role] + 0.145)
+        pins.append(Pin(net, own[0], heights[role], "Metal2"))
+    return gate_x + 0.3 - x, pins
+
+
+def mim(side, top_net, bottom_net, x, y):
+    """A cap_cmim with both plates brought to Metal5 pads above its top edge."""
+    place(pcell("cmim", w=f"{side:g}u", l=f"{side:g}u"), x, y)
+    edge = y + side + 0.6
+    bottom_x, top_x = x + 1.0, x + side - 1.5
+    box("Metal5", bottom_x - 0.3, y + side, bottom_x + 0.3, edge + 1.6)
+    box("TopMetal1", top_x - 0.82, y + side - 1.0, top_x + 0.82, edge + 1.9)
+    box("Metal5", top_x - 0.4, edge + 0.5, top_x + 0.4, edge + 1.6)
+    square("TopVia1", top_x, edge + 1.05, 0.21)
+    pins = [Pin(bottom_net, bottom_x, edge + 1.3, "Metal5"), Pin(top_net, top_x, edge + 1.3, "Metal5")]
+    return side + 1.2, pins
+
+
+def rppd(a_net, b_net, x, y):
+    """The opamp's poly resistor, turned so that both ends face up."""
+    cell = pcell("rppd", **OTA_RB)
+    bbox = cell.bbox()
+    place(cell, x + bbox.right / 1000, y + bbox.top / 1000, 2)
+    ends = sorted(shapes_of(cell, "Metal1"), key=lambda b: b.left)
+    pins = []
+    for end, net in zip(ends, (a_net, b_net)):
+        ex = x + bbox.right / 1000 - (end.left + end.right) / 2000
+        ey = y + bbox.top / 1000 - (end.bottom + end.top) / 2000
+        via("Metal1", ex, ey)
+        pins.append(Pin(net, ex, ey, "Metal2"))
+    return bbox.width() / 1000 + 0.5, pins
+
+
+# CAPACITOR ARRAY
+COLUMN_NETS = ["TOPP", "SUMN", "SUMP", "TOPN", "TOPN", "SUMP", "SUMN", "TOPP"] * 2
+CM2_PLACES = {                   # (column, row) of the CM2 units, near common centroid
+    "SUMP": [(2, 1), (2, 8), (13, 1), (13, 8), (5, 3), (5, 6), (10, 3), (10, 6), (5, 4)],
+    "SUMN": [(1, 1), (1, 8), (14, 1), (14, 8), (6, 3), (6, 6), (9, 3), (9, 6), (6, 5)],
+}
+BOTTOM_TRACKS = {"INP": 0.6, "INN": 1.8, "OUTP": 3.0, "OUTN": 4.2}
+TOP_BUS_ROWS = {"TOPP": 1, "SUMP": 3, "SUMN": 6, "TOPN": 8}
+BOTTOM_BUS_X = {"INP": 127.0, "INN": 128.0, "OUTP": 129.0, "OUTN": 130.0}
+TOP_RISER_X = {"TOPP": 132.0, "SUMP": 136.0, "SUMN": 140.0, "TOPN": 144.0}
+
+
+def bottom_net(column, row):
+    net = COLUMN_NETS[column]
+    if net == "TOPP":
+        return "INP"
+    if net == "TOPN":
+        return "INN"
+    own, other = ("OUTP", "OUTN") if net == "SUMP" else ("OUTN", "OUTP")
+    return other if (column, row) in CM2_PLACES[net] else own
+
+
+def unit_origin(column, row):
+    """Lower left corner of a unit; the dummy ring takes column and row -1 and the last plus one."""
+    return (column + 1) * PITCH, (row + 1) * PITCH
+
+
+unit = pcell("cmim", w=f"{UNIT:g}u", l=f"{UNIT:g}u")
+counts = {}
+for column in range(ARRAY_COLUMNS):
+    for row in range(ARRAY_ROWS):
+        x, y = unit_origin(column, row)
+        place(unit, x, y)
+        net = bottom_net(column, row)
+        counts[COLUMN_NETS[column], net] = counts.get((COLUMN_NETS[column], net), 0) + 1
+        via("Metal4", x + UNIT + 0.3, y + BOTTOM_TRACKS[net], lower_along="x")
+    x, y0 = unit_origin(column, 0)
+    _, y1 = unit_origin(column, ARRAY_ROWS - 1)
+    box("TopMetal1", x + 0.035, y0 + 0.035, x + UNIT - 0.035, y1 + UNIT - 0.035)
+expected = {("TOPP", "INP"): CS_UNITS, ("TOPN", "INN"): CS_UNITS, ("SUMP", "OUTP"): CM1_UNITS,
+            ("SUMP", "OUTN"): CM2_UNITS, ("SUMN", "OUTN"): CM1_UNITS, ("SUMN", "OUTP"): CM2_UNITS}
+assert counts == expected, counts
+
+# dummy ring, each unit shorted through a top via in a tab on its outer side
+ring = [(c, -1, 0, -1) for c in range(-1, ARRAY_COLUMNS + 1)] + [(c, ARRAY_ROWS, 0, 1) for c in range(-1, ARRAY_COLUMNS + 1)]
+ring += [(-1, r, -1, 0) for r in range(ARRAY_ROWS)] + [(ARRAY_COLUMNS, r, 1, 0) for r in range(ARRAY_ROWS)]
+for column, row, dx, dy in ring:
+    x, y = unit_origin(column, row)
+    place(unit, x, y)
+    cx, cy = x + UNIT / 2 + dx * (UNIT / 2 + 1.5), y + UNIT / 2 + dy * (UNIT / 2 + 1.5)
+    mx, my = x + UNIT / 2 + dx * (UNIT / 2 + 0.5), y + UNIT / 2 + dy * (UNIT / 2 + 0.5)
+    box("Metal5", min(cx, mx) - 0.5, min(cy, my) - 0.5, max(cx, mx) + 0.5, max(cy, my) + 0.5)
+    box("TopMetal1", min(cx, x + UNIT / 2) - 0.82, min(cy, y + UNIT / 2) - 0.82,
+        max(cx, x + UNIT / 2) + 0.82, max(cy, y + UNIT / 2) + 0.82)
+    square("TopVia1", cx, cy, 0.21)
+first_x, first_y = unit_origin(-1, -1)
+last_x, last_y = unit_origin(ARRAY_COLUMNS, ARRAY_ROWS)
+for x0, y0, x1, y1 in ((first_x, first_y, last_x, first_y), (first_x, last_y, last_x, last_y),
+                       (first_x, first_y, first_x, last_y), (last_x, first_y, last_x, last_y)):
+    box("TopMetal1", x0 + 0.035, y0 + 0.035, x1 + UNIT - 0.035, y1 + UNIT - 0.035)
+
+# bottom plates: a Metal4 track per net under every row, Metal3 risers at the right
+right_edge = max(BOTTOM_BUS_X.values()) + 0.5
+for row in range(ARRAY_ROWS):
+    x, y = unit_origin(0, row)
+    for net, offset in BOTTOM_TRACKS.items():
+        box("Metal4", x + UNIT, y + offset - 0.25, right_edge, y + offset + 0.25)
+        via("Metal3", BOTTOM_BUS_X[net], y + offset, upper_along="x")
+
+# top plates: a TopMetal2 bus per net across the columns, TopMetal1 risers at the right
+for net, row in TOP_BUS_ROWS.items():
+    _, y = unit_origin(0, row)
+    bus_y = y + UNIT / 2
+    box("TopMetal2", PITCH, bus_y - 1.0, max(TOP_RISER_X.values()) + 2.0, bus_y + 1.0)
+    for column, column_net in enumerate(COLUMN_NETS):
+        if column_net == net:
+            via("TopMetal1", unit_origin(column, 0)[0] + UNIT / 2, bus_y)
+    via("TopMetal1", TOP_RISER_X[net], bus_y)
+
+
+# ROWS OF DEVICES AROUND ONE CHANNEL
+def expand(table, **names):
+    return {name: tuple(value.format(**names) if isinstance(value, str) else value for value in entry)
+            for name, entry in table.items()}
+
+
+side_p = expand(SIDE_DEVICES, s="P", o="N")
+side_n = expand(SIDE_DEVICES, s="N", o="P")
+ota_p = expand(OTA_DEVICES, a="AP_", inp="VCMR", inn="GP", out="OUTP")
+ota_n = expand(OTA_DEVICES, a="AN_", inp="VCMR", inn="GN", out="OUTN")
+
+
+def of_kind(table, kind):
+    return [entry for entry in table.values() if entry[0] == kind]
+
+
+P_ROW = of_kind(MDAC_DEVICES, "pmos") + of_kind(ota_p, "pmos") + of_kind(ota_n, "pmos")
+N_ROW = (of_kind(MDAC_DEVICES, "nmos") + of_kind(side_p, "nmos") + [("mim", COFF, "GP", "SUMP")]
+         + of_kind(ota_p, "nmos") + [("rppd", "AP_NB", "AP_NG"), ("mim", OTA_CB, "AP_X", "AP_NG"), ("mim", OTA_CC, "AP_F2", "OUTP")]
+         + of_kind(ota_n, "nmos") + [("rppd", "AN_NB", "AN_NG"), ("mim", OTA_CB, "AN_X", "AN_NG"), ("mim", OTA_CC, "AN_F2", "OUTN")]
+         + [("mim", COFF, "GN", "SUMN")] + of_kind(side_n, "nmos"))
+
+nets = []
+for entry in P_ROW + N_ROW:
+    for value in entry[1:]:
+        if isinstance(value, str) and value not in nets and value not in ("pmos", "nmos"):
+            nets.append(value)
+for net in BOTTOM_BUS_X:
+    if net not in nets:
+        nets.append(net)
+CHANNEL_TOP = -3.0
+track_y = {net: CHANNEL_TOP - index * TRACK for index, net in enumerate(nets)}
+CHANNEL_BOTTOM = min(track_y.values())
+ROW_X = 150.0
+drops = {net: [] for net in nets}
+
+
+def drop_down(pin):
+    """From a pin of the upper row to its track, on Metal5."""
+    stack(pin.layer, "Metal5", pin.x, pin.y)
+    box("Metal5", pin.x - 0.1, track_y[pin.net], pin.x + 0.1, pin.y)
+    via("Metal4", pin.x, track_y[pin.net], lower_along="x")
+    drops[pin.net].append(pin.x)
+
+
+def drop_up(pin):
+    """From a pin of the lower row to its track, on Metal3."""
+    if pin.layer == "Metal5":
+        via("Metal4", pin.x, pin.y)
+        via("Metal3", pin.x, pin.y)
+    else:
+        via("Metal2", pin.x, pin.y)
+    box("Metal3", pin.x - 0.1, pin.y, pin.x + 0.1, track_y[pin.net])
+    via("Metal3", pin.x, track_y[pin.net], upper_along="x")
+    drops[pin.net].append(pin.x)
+
+
+# upper row, PMOS, each with its own n-tap and well
+x = ROW_X
+row_bottom = CHANNEL_TOP + 1.5
+for kind, w, l, ng, drain, gate, source, bulk in P_ROW:
+    finger = w / ng
+    y = row_bottom + 0.6
+    tap_height = max(1.0, min(finger, 2.0))
+    width, pins = mos(kind, w, l, ng, drain, gate, source, x + 1.6, y)
+    taps = [x] + ([x + 1.6 + width + 0.4] if width > 15 else [])
+    for tap_x in taps:
+        place(pcell("ntap1", w="1u", l=f"{tap_height:g}u"), tap_x, y)
+        via("Metal1", tap_x + 0.5, y + tap_height / 2)
+        pins.append(Pin(bulk, tap_x + 0.5, y + tap_height / 2, "Metal2"))
+    box("NWell", x - 0.4, y - 0.45, taps[-1] + (1.4 if len(taps) > 1 else 1.6 + width - 0.3), y + finger + 0.75)
+    for pin in pins:
+        drop_down(pin)
+    x = taps[-1] + (1.0 if len(taps) > 1 else 1.6 + width) + 2.6
+p_row_right = x
+
+# lower row, NMOS with a substrate tap each, the MIMs and the resistors
+x = ROW_X
+row_top = CHANNEL_BOTTOM - 1.5
+for entry in N_ROW:
+    if entry[0] == "mim":
+        _, side, top_net, bottom_net_ = entry
+        width, pins = mim(side, top_net, bottom_net_, x, row_top - side - 2.6)
+    elif entry[0] == "rppd":
+        height = pcell("rppd", **OTA_RB).bbox().height() / 1000
+        width, pins = rppd(entry[1], entry[2], x, row_top - 0.4 - height)
+    else:
+        kind, w, l, ng, drain, gate, source, bulk = entry
+        finger = w / ng
+        y = row_top - finger - 0.6
+        tap_height = max(0.78, min(finger, 2.0))
+        place(pcell("ptap1", w="0.78u", l=f"{tap_height:g}u"), x, y)
+        via("Metal1", x + 0.39, y + tap_height / 2)
+        tap = Pin("VSS", x + 0.39, y + tap_height / 2, "Metal2")
+        width, pins = mos(kind, w, l, ng, drain, gate, source, x + 1.4, y)
+        pins.append(tap)
+        width += 1.4
+    for pin in pins:
+        drop_up(pin)
+    x += width + 2.4
+n_row_right = x
+
+# risers from the array to the channel
+array_top = unit_origin(0, ARRAY_ROWS - 1)[1]
+for net, bus_x in BOTTOM_BUS_X.items():
+    box("Metal3", bus_x - 0.25, track_y[net], bus_x + 0.25, array_top + BOTTOM_TRACKS[net])
+    via("Metal3", bus_x, track_y[net], upper_along="x")
+    drops[net].append(bus_x)
+riser_bottom = min(track_y[net] for net in TOP_RISER_X) - 1.0
+for net, riser_x in TOP_RISER_X.items():
+    box("TopMetal1", riser_x - 1.0, riser_bottom, riser_x + 1.0, array_top + UNIT)
+    via("Metal4", riser_x, track_y[net], lower_along="x")
+    via("Metal5", riser_x, track_y[net])
+    drops[net].append(riser_x)
+
+# channel tracks and port labels
+for net, xs in drops.items():
+    if xs:
+        box("Metal4", min(xs) - 0.2, track_y[net] - 0.15, max(xs) + 0.2, track_y[net] + 0.15)
+for net in PORTS:
+    label("Metal4", min(drops[net]), track_y[net], net)
+
+layout.write(sys.argv[1] if len(sys.argv) > 1 else "babra_mdac1.gds")
+print(f"babra_mdac1: {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um")
