@@ -228,7 +228,8 @@ CM2_PLACES = {                   # (column, row) of the CM2 units, near common c
     "SUMP": [(2, 1), (2, 8), (13, 1), (13, 8), (5, 3), (5, 6), (10, 3), (10, 6), (5, 4)],
     "SUMN": [(1, 1), (1, 8), (14, 1), (14, 8), (6, 3), (6, 6), (9, 3), (9, 6), (6, 5)],
 }
-BOTTOM_TRACKS = {"INP": 0.6, "INN": 1.8, "OUTP": 3.0, "OUTN": 4.2}
+BOTTOM_LINES = {"INP": -0.3, "INN": -0.3, "OUTP": -0.3, "OUTN": UNIT + 0.3}   # x in the unit, P side
+BOTTOM_COLLECTOR_Y = {"OUTN": -1.5, "OUTP": -2.5, "INN": -3.5, "INP": -4.5}
 TOP_BUS_ROWS = {"TOPP": 1, "SUMP": 3, "SUMN": 6, "TOPN": 8}
 BOTTOM_BUS_X = {"INP": 127.0, "INN": 128.0, "OUTP": 129.0, "OUTN": 130.0}
 TOP_RISER_X = {"TOPP": 132.0, "SUMP": 136.0, "SUMN": 140.0, "TOPN": 144.0}
@@ -244,6 +245,13 @@ def bottom_net(column, row):
     return other if (column, row) in CM2_PLACES[net] else own
 
 
+def bottom_line(column, net):
+    """Each column has its own net's Metal4 line in the left margin of its plates, and the CM2 line in the right."""
+    if COLUMN_NETS[column] == "SUMN":
+        net = {"OUTP": "OUTN", "OUTN": "OUTP"}[net]
+    return BOTTOM_LINES[net]
+
+
 def unit_origin(column, row):
     """Lower left corner of a unit; the dummy ring takes column and row -1 and the last plus one."""
     return (column + 1) * PITCH, (row + 1) * PITCH
@@ -257,7 +265,7 @@ for column in range(ARRAY_COLUMNS):
         place(unit, x, y)
         net = bottom_net(column, row)
         counts[COLUMN_NETS[column], net] = counts.get((COLUMN_NETS[column], net), 0) + 1
-        via("Metal4", x + UNIT + 0.3, y + BOTTOM_TRACKS[net], lower_along="x")
+        via("Metal4", x + bottom_line(column, net), y + UNIT / 2)
     x, y0 = unit_origin(column, 0)
     _, y1 = unit_origin(column, ARRAY_ROWS - 1)
     box("TopMetal1", x + 0.035, y0 + 0.035, x + UNIT - 0.035, y1 + UNIT - 0.035)
@@ -283,13 +291,17 @@ for x0, y0, x1, y1 in ((first_x, first_y, last_x, first_y), (first_x, last_y, la
                        (first_x, first_y, first_x, last_y), (last_x, first_y, last_x, last_y)):
     box("TopMetal1", x0 + 0.035, y0 + 0.035, x1 + UNIT - 0.035, y1 + UNIT - 0.035)
 
-# bottom plates: a Metal4 track per net under every row, Metal3 risers at the right
-right_edge = max(BOTTOM_BUS_X.values()) + 0.5
-for row in range(ARRAY_ROWS):
-    x, y = unit_origin(0, row)
-    for net, offset in BOTTOM_TRACKS.items():
-        box("Metal4", x + UNIT, y + offset - 0.25, right_edge, y + offset + 0.25)
-        via("Metal3", BOTTOM_BUS_X[net], y + offset, upper_along="x")
+# bottom plates: Metal4 lines down the columns to Metal3 collectors under the array
+collector_left = {}
+for column in range(ARRAY_COLUMNS):
+    x, y_top = unit_origin(column, ARRAY_ROWS - 1)
+    for net in {bottom_net(column, row) for row in range(ARRAY_ROWS)}:
+        line_x = x + bottom_line(column, net)
+        box("Metal4", line_x - 0.15, BOTTOM_COLLECTOR_Y[net] - 0.3, line_x + 0.15, y_top + UNIT / 2 + 0.3)
+        via("Metal3", line_x, BOTTOM_COLLECTOR_Y[net], lower_along="x")
+        collector_left[net] = min(collector_left.get(net, line_x), line_x)
+for net, collector_y in BOTTOM_COLLECTOR_Y.items():
+    box("Metal3", collector_left[net] - 0.4, collector_y - 0.25, BOTTOM_BUS_X[net] + 0.25, collector_y + 0.25)
 
 # top plates: a TopMetal2 bus per net across the columns, TopMetal1 risers at the right
 for net, row in TOP_BUS_ROWS.items():
@@ -319,12 +331,14 @@ def of_kind(table, kind):
 
 
 P_ROW = of_kind(MDAC_DEVICES, "pmos") + of_kind(ota_p, "pmos") + of_kind(ota_n, "pmos")
-N_ROW = (of_kind(MDAC_DEVICES, "nmos") + of_kind(side_p, "nmos") + [("mim", COFF, "GP", "SUMP")]
+N_ROW = ([device for pair in zip(of_kind(side_p, "nmos"), of_kind(side_n, "nmos")) for device in pair]
+         + [("mim", COFF, "GP", "SUMP"), ("mim", COFF, "GN", "SUMN")] + of_kind(MDAC_DEVICES, "nmos")
          + of_kind(ota_p, "nmos") + [("rppd", "AP_NB", "AP_NG"), ("mim", OTA_CB, "AP_X", "AP_NG"), ("mim", OTA_CC, "AP_F2", "OUTP")]
-         + of_kind(ota_n, "nmos") + [("rppd", "AN_NB", "AN_NG"), ("mim", OTA_CB, "AN_X", "AN_NG"), ("mim", OTA_CC, "AN_F2", "OUTN")]
-         + [("mim", COFF, "GN", "SUMN")] + of_kind(side_n, "nmos"))
+         + of_kind(ota_n, "nmos") + [("rppd", "AN_NB", "AN_NG"), ("mim", OTA_CB, "AN_X", "AN_NG"), ("mim", OTA_CC, "AN_F2", "OUTN")])
 
-nets = []
+# The plate nets lie between quiet tracks, and each pair is drawn to the same length.
+nets = ["VSS", "TOPP", "VRP", "SUMP", "VCMR", "SUMN", "VRN", "TOPN", "VDD"]
+PAIRS = [("TOPP", "TOPN"), ("SUMP", "SUMN")]
 for entry in P_ROW + N_ROW:
     for value in entry[1:]:
         if isinstance(value, str) and value not in nets and value not in ("pmos", "nmos"):
@@ -407,7 +421,7 @@ n_row_right = x
 # risers from the array to the channel
 array_top = unit_origin(0, ARRAY_ROWS - 1)[1]
 for net, bus_x in BOTTOM_BUS_X.items():
-    box("Metal3", bus_x - 0.25, track_y[net], bus_x + 0.25, array_top + BOTTOM_TRACKS[net])
+    box("Metal3", bus_x - 0.25, track_y[net], bus_x + 0.25, BOTTOM_COLLECTOR_Y[net] + 0.25)
     via("Metal3", bus_x, track_y[net], upper_along="x")
     drops[net].append(bus_x)
 riser_bottom = min(track_y[net] for net in TOP_RISER_X) - 1.0
@@ -417,7 +431,18 @@ for net, riser_x in TOP_RISER_X.items():
     via("Metal5", riser_x, track_y[net])
     drops[net].append(riser_x)
 
+# dummy ring to ground
+ring_x = unit_origin(ARRAY_COLUMNS, -1)[0] + UNIT / 2
+box("TopMetal1", ring_x - 1.0, track_y["VSS"] - 1.0, ring_x + 1.0, 1.0)
+via("Metal4", ring_x, track_y["VSS"], lower_along="x")
+via("Metal5", ring_x, track_y["VSS"])
+drops["VSS"].append(ring_x)
+
 # channel tracks and port labels
+for pair in PAIRS:
+    both = drops[pair[0]] + drops[pair[1]]
+    for net in pair:
+        drops[net] += [min(both), max(both)]
 for net, xs in drops.items():
     if xs:
         box("Metal4", min(xs) - 0.2, track_y[net] - 0.15, max(xs) + 0.2, track_y[net] + 0.15)
