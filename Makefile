@@ -57,8 +57,24 @@ sim: seq
 	  signoff sim $(CONFIG) $$bench --corner $(CORNER) || status=1; \
 	done; exit $${status:-0}
 
+# STAGE-1 MDAC LAYOUT
+# The kit's deck runs on one thread, and its density rules are left to the whole chip.
+KLAYOUT_KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+PYTHON_EXE  ?= python3
+
+build/layout/babra_mdac1.gds: layout/babra_mdac1.py
+	mkdir -p build/layout
+	KLAYOUT_PATH=$(KLAYOUT_KIT) $(PYTHON_EXE) layout/babra_mdac1.py $@
+
+layout: build/layout/babra_mdac1.gds
+	rm -rf build/layout/drc
+	$(PYTHON_EXE) $(KLAYOUT_KIT)/tech/drc/run_drc.py --path=$< --topcell=babra_mdac1 \
+	  --run_dir=build/layout/drc --mp=1 --no_density > build/layout/drc.log 2>&1 \
+	  || { grep "Violated rules" build/layout/drc.log >&2; exit 1; }
+	signoff extract signoff/babra_mdac1.toml babra_mdac1
+
 # NOT BUILT YET
-layout cal model-check sndr:
+cal model-check sndr:
 	@echo "make $@: not built yet; it stands in signoff/pending" >&2; exit 2
 
 clean:
