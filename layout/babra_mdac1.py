@@ -57,7 +57,7 @@ RB_BEND = 1.18
 OTA_RB = dict(w=f"{RB_WIDTH:g}u", l=f"{round((RB_LENGTH - RB_BENDS * RB_BEND) / (RB_BENDS + 1), 2):g}u", b=RB_BENDS)
 
 # PLACEMENT PITCHES, UM
-PITCH = 7.0                      # array unit pitch in x and y
+PITCH_X, PITCH_Y = 10.0, 7.0     # array unit pitch; the wide gaps keep the top plates' sidewalls apart
 TRACK = 0.7                      # channel track pitch
 GAP = 1.6                        # between devices of a row
 PORTS = "INP INN OUTP OUTN VRP VRN VCMR RST TG TH TL TZ VB VDD VSS".split()
@@ -223,16 +223,19 @@ def rppd(a_net, b_net, x, y):
 
 
 # CAPACITOR ARRAY
-COLUMN_NETS = ["TOPP", "SUMN", "SUMP", "TOPN", "TOPN", "SUMP", "SUMN", "TOPP"] * 2
+# Turning the array by 180 degrees swaps the P and N nets, so both sides see the same neighbours.
+COLUMN_NETS = ["TOPP", "SUMP", "SUMN", "TOPN", "TOPN", "SUMN", "SUMP", "TOPP",
+               "TOPN", "SUMN", "SUMP", "TOPP", "TOPP", "SUMP", "SUMN", "TOPN"]
 CM2_PLACES = {                   # (column, row) of the CM2 units, near common centroid
-    "SUMP": [(2, 1), (2, 8), (13, 1), (13, 8), (5, 3), (5, 6), (10, 3), (10, 6), (5, 4)],
-    "SUMN": [(1, 1), (1, 8), (14, 1), (14, 8), (6, 3), (6, 6), (9, 3), (9, 6), (6, 5)],
+    "SUMP": [(1, 1), (1, 8), (13, 1), (13, 8), (6, 3), (6, 6), (10, 3), (10, 6), (6, 4)],
+    "SUMN": [(14, 8), (14, 1), (2, 8), (2, 1), (9, 6), (9, 3), (5, 6), (5, 3), (9, 5)],
 }
-BOTTOM_LINES = {"INP": -0.3, "INN": -0.3, "OUTP": -0.3, "OUTN": UNIT + 0.3}   # x in the unit, P side
+BOTTOM_LINES = {"INP": -0.3, "OUTP": -0.3, "INN": UNIT + 0.3, "OUTN": UNIT + 0.3}   # x in the unit
 BOTTOM_COLLECTOR_Y = {"OUTN": -1.5, "OUTP": -2.5, "INN": -3.5, "INP": -4.5}
 TOP_BUS_ROWS = {"TOPP": 1, "SUMP": 3, "SUMN": 6, "TOPN": 8}
-BOTTOM_BUS_X = {"INP": 127.0, "INN": 128.0, "OUTP": 129.0, "OUTN": 130.0}
-TOP_RISER_X = {"TOPP": 132.0, "SUMP": 136.0, "SUMN": 140.0, "TOPN": 144.0}
+ARRAY_RIGHT = (ARRAY_COLUMNS + 1) * PITCH_X + UNIT + 2.5
+BOTTOM_BUS_X = {net: ARRAY_RIGHT + offset for net, offset in (("INP", 0.5), ("INN", 1.5), ("OUTP", 2.5), ("OUTN", 3.5))}
+TOP_RISER_X = {net: ARRAY_RIGHT + offset for net, offset in (("TOPP", 5.5), ("SUMP", 9.5), ("SUMN", 15.5), ("TOPN", 19.5))}
 
 
 def bottom_net(column, row):
@@ -245,16 +248,9 @@ def bottom_net(column, row):
     return other if (column, row) in CM2_PLACES[net] else own
 
 
-def bottom_line(column, net):
-    """Each column has its own net's Metal4 line in the left margin of its plates, and the CM2 line in the right."""
-    if COLUMN_NETS[column] == "SUMN":
-        net = {"OUTP": "OUTN", "OUTN": "OUTP"}[net]
-    return BOTTOM_LINES[net]
-
-
 def unit_origin(column, row):
     """Lower left corner of a unit; the dummy ring takes column and row -1 and the last plus one."""
-    return (column + 1) * PITCH, (row + 1) * PITCH
+    return (column + 1) * PITCH_X, (row + 1) * PITCH_Y
 
 
 unit = pcell("cmim", w=f"{UNIT:g}u", l=f"{UNIT:g}u")
@@ -265,7 +261,7 @@ for column in range(ARRAY_COLUMNS):
         place(unit, x, y)
         net = bottom_net(column, row)
         counts[COLUMN_NETS[column], net] = counts.get((COLUMN_NETS[column], net), 0) + 1
-        via("Metal4", x + bottom_line(column, net), y + UNIT / 2)
+        via("Metal4", x + BOTTOM_LINES[net], y + UNIT / 2)
     x, y0 = unit_origin(column, 0)
     _, y1 = unit_origin(column, ARRAY_ROWS - 1)
     box("TopMetal1", x + 0.035, y0 + 0.035, x + UNIT - 0.035, y1 + UNIT - 0.035)
@@ -296,7 +292,7 @@ collector_left = {}
 for column in range(ARRAY_COLUMNS):
     x, y_top = unit_origin(column, ARRAY_ROWS - 1)
     for net in {bottom_net(column, row) for row in range(ARRAY_ROWS)}:
-        line_x = x + bottom_line(column, net)
+        line_x = x + BOTTOM_LINES[net]
         box("Metal4", line_x - 0.15, BOTTOM_COLLECTOR_Y[net] - 0.3, line_x + 0.15, y_top + UNIT / 2 + 0.3)
         via("Metal3", line_x, BOTTOM_COLLECTOR_Y[net], lower_along="x")
         collector_left[net] = min(collector_left.get(net, line_x), line_x)
@@ -307,7 +303,7 @@ for net, collector_y in BOTTOM_COLLECTOR_Y.items():
 for net, row in TOP_BUS_ROWS.items():
     _, y = unit_origin(0, row)
     bus_y = y + UNIT / 2
-    box("TopMetal2", PITCH, bus_y - 1.0, max(TOP_RISER_X.values()) + 2.0, bus_y + 1.0)
+    box("TopMetal2", PITCH_X, bus_y - 1.0, max(TOP_RISER_X.values()) + 2.0, bus_y + 1.0)
     for column, column_net in enumerate(COLUMN_NETS):
         if column_net == net:
             via("TopMetal1", unit_origin(column, 0)[0] + UNIT / 2, bus_y)
@@ -349,7 +345,7 @@ for net in BOTTOM_BUS_X:
 CHANNEL_TOP = -3.0
 track_y = {net: CHANNEL_TOP - index * TRACK for index, net in enumerate(nets)}
 CHANNEL_BOTTOM = min(track_y.values())
-ROW_X = 150.0
+ROW_X = max(TOP_RISER_X.values()) + 6.0
 drops = {net: [] for net in nets}
 
 
@@ -449,5 +445,15 @@ for net, xs in drops.items():
 for net in PORTS:
     label("Metal4", min(drops[net]), track_y[net], net)
 
-layout.write(sys.argv[1] if len(sys.argv) > 1 else "babra_mdac1.gds")
+# OUTPUT
+gds = sys.argv[1] if len(sys.argv) > 1 else "babra_mdac1.gds"
+layout.write(gds)
 print(f"babra_mdac1: {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um")
+if len(sys.argv) > 2:
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.load_layout(gds, True)
+    view.load_layer_props(os.path.join(KIT, "tech", "sg13g2.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(sys.argv[2], 1400, 330)
