@@ -57,7 +57,7 @@ RB_BEND = 1.18
 OTA_RB = dict(w=f"{RB_WIDTH:g}u", l=f"{round((RB_LENGTH - RB_BENDS * RB_BEND) / (RB_BENDS + 1), 2):g}u", b=RB_BENDS)
 
 # PLACEMENT PITCHES, UM
-PITCH_X, PITCH_Y = 10.0, 7.0     # array unit pitch; the wide gaps keep the top plates' sidewalls apart
+PITCH_X, PITCH_Y = 10.0, 8.0     # array unit pitch; the wide gaps keep the top plates' sidewalls apart
 TRACK = 0.7                      # channel track pitch
 GAP = 1.6                        # between devices of a row
 PORTS = "INP INN OUTP OUTN VRP VRN VCMR RST TG TH TL TZ VB VDD VSS".split()
@@ -230,12 +230,12 @@ CM2_PLACES = {                   # (column, row) of the CM2 units, near common c
     "SUMP": [(1, 1), (1, 8), (13, 1), (13, 8), (6, 3), (6, 6), (10, 3), (10, 6), (6, 4)],
     "SUMN": [(14, 8), (14, 1), (2, 8), (2, 1), (9, 6), (9, 3), (5, 6), (5, 3), (9, 5)],
 }
-BOTTOM_LINES = {"INP": -0.3, "OUTP": -0.3, "INN": UNIT + 0.3, "OUTN": UNIT + 0.3}   # x in the unit
-BOTTOM_COLLECTOR_Y = {"OUTN": -1.5, "OUTP": -2.5, "INN": -3.5, "INP": -4.5}
+BOTTOM_LINES = {"INP": -1.3, "OUTP": -1.3, "INN": UNIT + 1.3, "OUTN": UNIT + 1.3}   # x in the unit
+BOTTOM_COLLECTOR_Y = {"OUTN": -1.5, "OUTP": -3.0, "INN": -4.5, "INP": -6.0}
 TOP_BUS_ROWS = {"TOPP": 1, "SUMP": 3, "SUMN": 6, "TOPN": 8}
 ARRAY_RIGHT = (ARRAY_COLUMNS + 1) * PITCH_X + UNIT + 2.5
 BOTTOM_BUS_X = {net: ARRAY_RIGHT + offset for net, offset in (("INP", 0.5), ("INN", 1.5), ("OUTP", 2.5), ("OUTN", 3.5))}
-TOP_RISER_X = {net: ARRAY_RIGHT + offset for net, offset in (("TOPP", 5.5), ("SUMP", 9.5), ("SUMN", 15.5), ("TOPN", 19.5))}
+TOP_RISER_X = {net: ARRAY_RIGHT + offset for net, offset in (("TOPP", 6.0), ("SUMP", 12.0), ("SUMN", 18.0), ("TOPN", 24.0))}
 
 
 def bottom_net(column, row):
@@ -261,7 +261,9 @@ for column in range(ARRAY_COLUMNS):
         place(unit, x, y)
         net = bottom_net(column, row)
         counts[COLUMN_NETS[column], net] = counts.get((COLUMN_NETS[column], net), 0) + 1
-        via("Metal4", x + BOTTOM_LINES[net], y + UNIT / 2)
+        line_x = x + BOTTOM_LINES[net]
+        box("Metal5", min(line_x, x + UNIT / 2) - 0.35, y + UNIT / 2 - 0.4, max(line_x, x + UNIT / 2) + 0.35, y + UNIT / 2 + 0.4)
+        via("Metal4", line_x, y + UNIT / 2)
     x, y0 = unit_origin(column, 0)
     _, y1 = unit_origin(column, ARRAY_ROWS - 1)
     box("TopMetal1", x + 0.035, y0 + 0.035, x + UNIT - 0.035, y1 + UNIT - 0.035)
@@ -287,7 +289,7 @@ for x0, y0, x1, y1 in ((first_x, first_y, last_x, first_y), (first_x, last_y, la
                        (first_x, first_y, first_x, last_y), (last_x, first_y, last_x, last_y)):
     box("TopMetal1", x0 + 0.035, y0 + 0.035, x1 + UNIT - 0.035, y1 + UNIT - 0.035)
 
-# bottom plates: Metal4 lines down the columns to Metal3 collectors under the array
+# bottom plates: Metal4 lines down the column gaps, clear of other plates, to Metal3 collectors under the array
 collector_left = {}
 for column in range(ARRAY_COLUMNS):
     x, y_top = unit_origin(column, ARRAY_ROWS - 1)
