@@ -328,14 +328,21 @@ def of_kind(table, kind):
     return [entry for entry in table.values() if entry[0] == kind]
 
 
-P_ROW = of_kind(MDAC_DEVICES, "pmos") + of_kind(ota_p, "pmos") + of_kind(ota_n, "pmos")
-N_ROW = ([device for pair in zip(of_kind(side_p, "nmos"), of_kind(side_n, "nmos")) for device in pair]
-         + [("mim", COFF, "GP", "SUMP"), ("mim", COFF, "GN", "SUMN")] + of_kind(MDAC_DEVICES, "nmos")
-         + of_kind(ota_p, "nmos") + [("rppd", "AP_NB", "AP_NG"), ("mim", OTA_CB, "AP_X", "AP_NG"), ("mim", OTA_CC, "AP_F2", "OUTP")]
-         + of_kind(ota_n, "nmos") + [("rppd", "AN_NB", "AN_NG"), ("mim", OTA_CB, "AN_X", "AN_NG"), ("mim", OTA_CC, "AN_F2", "OUTN")])
+# Each group of the upper row starts above its group of the lower row, so that an opamp's nets stay short.
+N_GROUPS = {
+    "switches": [device for pair in zip(of_kind(side_p, "nmos"), of_kind(side_n, "nmos")) for device in pair]
+    + [("mim", COFF, "GP", "SUMP"), ("mim", COFF, "GN", "SUMN")],
+    "logic": of_kind(MDAC_DEVICES, "nmos"),
+    "AP": of_kind(ota_p, "nmos") + [("mim", OTA_CB, "AP_X", "AP_NG"), ("mim", OTA_CC, "AP_F2", "OUTP"), ("rppd", "AP_NB", "AP_NG")],
+    "AN": of_kind(ota_n, "nmos") + [("mim", OTA_CB, "AN_X", "AN_NG"), ("mim", OTA_CC, "AN_F2", "OUTN"), ("rppd", "AN_NB", "AN_NG")],
+}
+P_GROUPS = {"logic": of_kind(MDAC_DEVICES, "pmos"), "AP": of_kind(ota_p, "pmos"), "AN": of_kind(ota_n, "pmos")}
+P_ROW = [device for group in P_GROUPS.values() for device in group]
+N_ROW = [device for group in N_GROUPS.values() for device in group]
 
-# The plate nets lie between quiet tracks, and each pair is drawn to the same length.
-nets = ["VSS", "TOPP", "VRP", "SUMP", "VCMR", "SUMN", "VRN", "TOPN", "VDD"]
+# The plate nets lie between quiet tracks, with an empty track towards the long supply tracks, and each pair
+# is drawn to the same length.
+nets = ["VSS", "", "TOPP", "VRP", "SUMP", "VCMR", "SUMN", "VRN", "TOPN", "", "VDD"]
 PAIRS = [("TOPP", "TOPN"), ("SUMP", "SUMN")]
 for entry in P_ROW + N_ROW:
     for value in entry[1:]:
@@ -371,29 +378,12 @@ def drop_up(pin):
     drops[pin.net].append(pin.x)
 
 
-# upper row, PMOS, each with its own n-tap and well
-x = ROW_X
-row_bottom = CHANNEL_TOP + 1.5
-for kind, w, l, ng, drain, gate, source, bulk in P_ROW:
-    finger = w / ng
-    y = row_bottom + 0.6
-    tap_height = max(1.0, min(finger, 2.0))
-    width, pins = mos(kind, w, l, ng, drain, gate, source, x + 1.6, y)
-    taps = [x] + ([x + 1.6 + width + 0.4] if width > 15 else [])
-    for tap_x in taps:
-        place(pcell("ntap1", w="1u", l=f"{tap_height:g}u"), tap_x, y)
-        via("Metal1", tap_x + 0.5, y + tap_height / 2)
-        pins.append(Pin(bulk, tap_x + 0.5, y + tap_height / 2, "Metal2"))
-    box("NWell", x - 0.4, y - 0.45, taps[-1] + (1.4 if len(taps) > 1 else 1.6 + width - 0.3), y + finger + 0.75)
-    for pin in pins:
-        drop_down(pin)
-    x = taps[-1] + (1.0 if len(taps) > 1 else 1.6 + width) + 2.6
-p_row_right = x
-
 # lower row, NMOS with a substrate tap each, the MIMs and the resistors
 x = ROW_X
 row_top = CHANNEL_BOTTOM - 1.5
-for entry in N_ROW:
+group_x = {}
+for group, entry in [(group, entry) for group, entries in N_GROUPS.items() for entry in entries]:
+    group_x.setdefault(group, x)
     if entry[0] == "mim":
         _, side, top_net, bottom_net_ = entry
         width, pins = mim(side, top_net, bottom_net_, x, row_top - side - 2.6)
@@ -414,7 +404,25 @@ for entry in N_ROW:
     for pin in pins:
         drop_up(pin)
     x += width + 2.4
-n_row_right = x
+
+# upper row, PMOS, each with its own n-tap and well
+x = ROW_X
+row_bottom = CHANNEL_TOP + 1.5
+for group, (kind, w, l, ng, drain, gate, source, bulk) in [(group, entry) for group, entries in P_GROUPS.items() for entry in entries]:
+    x = max(x, group_x[group])
+    finger = w / ng
+    y = row_bottom + 0.6
+    tap_height = max(1.0, min(finger, 2.0))
+    width, pins = mos(kind, w, l, ng, drain, gate, source, x + 1.6, y)
+    taps = [x] + ([x + 1.6 + width + 0.4] if width > 15 else [])
+    for tap_x in taps:
+        place(pcell("ntap1", w="1u", l=f"{tap_height:g}u"), tap_x, y)
+        via("Metal1", tap_x + 0.5, y + tap_height / 2)
+        pins.append(Pin(bulk, tap_x + 0.5, y + tap_height / 2, "Metal2"))
+    box("NWell", x - 0.4, y - 0.45, taps[-1] + (1.4 if len(taps) > 1 else 1.6 + width - 0.3), y + finger + 0.75)
+    for pin in pins:
+        drop_down(pin)
+    x = taps[-1] + (1.0 if len(taps) > 1 else 1.6 + width) + 2.6
 
 # risers from the array to the channel
 array_top = unit_origin(0, ARRAY_ROWS - 1)[1]
