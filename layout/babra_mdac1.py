@@ -59,7 +59,6 @@ OTA_RB = dict(w=f"{RB_WIDTH:g}u", l=f"{round((RB_LENGTH - RB_BENDS * RB_BEND) / 
 # PLACEMENT PITCHES, UM
 PITCH_X, PITCH_Y = 10.0, 8.0     # array unit pitch; the wide gaps keep the top plates' sidewalls apart
 TRACK = 0.7                      # channel track pitch
-GAP = 1.6                        # between devices of a row
 PORTS = "INP INN OUTP OUTN VRP VRN VCMR RST TG TH TL TZ VB VDD VSS".split()
 
 L = {
@@ -81,8 +80,8 @@ def nm(value):
     return int(round(value * 1000))
 
 
-def box(layer, x0, y0, x1, y1, cell=None):
-    (cell or top).shapes(layout.layer(*L[layer])).insert(db.Box(nm(min(x0, x1)), nm(min(y0, y1)), nm(max(x0, x1)), nm(max(y0, y1))))
+def box(layer, x0, y0, x1, y1):
+    top.shapes(layout.layer(*L[layer])).insert(db.Box(nm(min(x0, x1)), nm(min(y0, y1)), nm(max(x0, x1)), nm(max(y0, y1))))
 
 
 def square(layer, x, y, half):

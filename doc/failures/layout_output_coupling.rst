@@ -1,0 +1,32 @@
+Opamp outputs coupled through the array wiring
+==============================================
+
+What failed
+-----------
+
+On the first routed cut (commit 395e642) `signoff extract
+signoff/babra_mdac1.toml babra_mdac1` gave 486 fF of wiring on OUTP and 492 fF
+on OUTN, of which 168 fF lay between the two outputs and 146 fF between INN and
+OUTP. The estimate in the schematic was 30 fF a side. The settle bench on the
+next commit (de9f399, `signoff sim signoff/babra_mdac1.toml settle --corner
+tt_1v00_27`) gave ts_ns of 47.93 and 53.29 against 49.01 and 49.03 for the
+schematic at the same corner.
+
+Cause
+-----
+
+Every row of the array carried a Metal4 track for each of INP, INN, OUTP and
+OUTN under its bottom plates, 1.2 um apart and 120 um long, so each output ran
+under the plates of the other nets for about 1.2 mm. The opamps were also spread
+along the whole lower row, far from their PMOS.
+
+Fix
+---
+
+Each column now has its own Metal4 line in the gap beside its plates, clear of
+every other plate, and Metal3 collectors under the array. The row pitch is 8 um,
+so the CM2 plates sit 1.69 um from their CM1 neighbours. Each opamp's PMOS group
+starts above its own NMOS group. On commit d20eb1c the wiring is 199 fF on OUTP
+and 209 fF on OUTN, 46 fF of it between the two outputs, and the first-stage
+output X of each opamp carries 32 to 33 fF against 64 to 79 fF on commit
+795f9b0, before the regrouping.
