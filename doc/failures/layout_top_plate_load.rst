@@ -8,12 +8,12 @@ The settle bench on the extracted stage 1 reads a lower radix than on the
 schematic, because the measured figure uses both the signal and the reference
 step. At tt_1v00_27:
 
-=====================================  ===========  ===========  =======
-Run                                    ts_ns        residue_v    radix
-=====================================  ===========  ===========  =======
-schematic, ``--schematic``, de9f399    49.01 49.03  -0.397 0.403  1.778
-extracted, signoff run, d20eb1c        50.12 50.91  -0.354 0.403  1.682
-=====================================  ===========  ===========  =======
+=======================================  =============  ===============  =======
+Run                                      ts_ns          residue_v        radix
+=======================================  =============  ===============  =======
+schematic, ``--schematic``, de9f399      49.01, 49.03   0.403, -0.397    1.778
+extracted, signoff run, d20eb1c          50.12, 50.91   0.403, -0.354    1.682
+=======================================  =============  ===============  =======
 
 At ss_0v95_m20 the extracted cell gives 56.23 and 58.22 ns (radix 1.694), and at
 ff_1v10_85 39.50 and 40.75 ns (radix 1.653), from the same signoff run.
