@@ -327,34 +327,43 @@ def of_kind(table, kind):
     return [entry for entry in table.values() if entry[0] == kind]
 
 
+OPAMP_SWITCHES = ["MRO", "MRG"]  # placed with their opamp, so that G stays inside its group
+
 # Each group of the upper row starts above its group of the lower row, so that an opamp's nets stay short.
 N_GROUPS = {
-    "switches": [device for pair in zip(of_kind(side_p, "nmos"), of_kind(side_n, "nmos")) for device in pair]
-    + [("mim", COFF, "GP", "SUMP"), ("mim", COFF, "GN", "SUMN")],
+    "switches": [side[name] for name in SIDE_DEVICES if name not in OPAMP_SWITCHES for side in (side_p, side_n)],
     "logic": of_kind(MDAC_DEVICES, "nmos"),
-    "AP": of_kind(ota_p, "nmos") + [("mim", OTA_CB, "AP_X", "AP_NG"), ("mim", OTA_CC, "AP_F2", "OUTP"), ("rppd", "AP_NB", "AP_NG")],
-    "AN": of_kind(ota_n, "nmos") + [("mim", OTA_CB, "AN_X", "AN_NG"), ("mim", OTA_CC, "AN_F2", "OUTN"), ("rppd", "AN_NB", "AN_NG")],
+    "AP": [side_p[name] for name in OPAMP_SWITCHES] + [("mim", COFF, "GP", "SUMP")] + of_kind(ota_p, "nmos") + [("mim", OTA_CB, "AP_X", "AP_NG"), ("mim", OTA_CC, "AP_F2", "OUTP"), ("rppd", "AP_NB", "AP_NG")],
+    "AN": [side_n[name] for name in OPAMP_SWITCHES] + [("mim", COFF, "GN", "SUMN")] + of_kind(ota_n, "nmos") + [("mim", OTA_CB, "AN_X", "AN_NG"), ("mim", OTA_CC, "AN_F2", "OUTN"), ("rppd", "AN_NB", "AN_NG")],
 }
 P_GROUPS = {"logic": of_kind(MDAC_DEVICES, "pmos"), "AP": of_kind(ota_p, "pmos"), "AN": of_kind(ota_n, "pmos")}
 P_ROW = [device for group in P_GROUPS.values() for device in group]
 N_ROW = [device for group in N_GROUPS.values() for device in group]
 
-# The plate nets lie between quiet tracks, with an empty track towards the long supply tracks, and each pair
-# is drawn to the same length.
-nets = ["VSS", "", "TOPP", "VRP", "SUMP", "VCMR", "SUMN", "VRN", "TOPN", "", "VDD"]
+# The plate nets lie between quiet or empty tracks, and each pair is drawn to the same length. Each opamp
+# group holds its own Coff, so the two groups are copies at different places and their own nets share tracks.
+nets = ["VSS", "", "TOPP", "VRP", "SUMP", "VCMR", "", "VB", "SUMN", "VRN", "TOPN", "", "VDD"]
 PAIRS = [("TOPP", "TOPN"), ("SUMP", "SUMN")]
+
+
+def original(net):
+    """The net of the first opamp group that a net of the second one copies."""
+    return "GP" if net == "GN" else "AP_" + net[3:] if net.startswith("AN_") else net
+
+
 for entry in P_ROW + N_ROW:
     for value in entry[1:]:
-        if isinstance(value, str) and value not in nets and value not in ("pmos", "nmos"):
-            nets.append(value)
+        if isinstance(value, str) and original(value) not in nets and value not in ("pmos", "nmos"):
+            nets.append(original(value))
 for net in BOTTOM_BUS_X:
     if net not in nets:
         nets.append(net)
 CHANNEL_TOP = -3.0
 track_y = {net: CHANNEL_TOP - index * TRACK for index, net in enumerate(nets)}
+track_y |= {"GN": track_y["GP"]} | {"AN_" + net[3:]: y for net, y in track_y.items() if net.startswith("AP_")}
 CHANNEL_BOTTOM = min(track_y.values())
 ROW_X = max(TOP_RISER_X.values()) + 6.0
-drops = {net: [] for net in nets}
+drops = {net: [] for net in track_y}
 
 
 def drop_down(pin):
