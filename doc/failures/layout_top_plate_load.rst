@@ -38,7 +38,9 @@ Status
 ------
 
 Column gaps of 4.96 um, spread risers and a symmetric column order brought the
-cross couplings down, but the substrate part stays. TOPP and TOPN differ by
-4.4 fF and SUMP and SUMN by 1.6 fF, so both sides keep the same ratio. Stage 2
-must carry the same top-plate load, so its schematic estimate (and the one of
-stage 1 while it is simulated as a schematic) should be about 95 fF, not 15 fF.
+cross couplings down, but the substrate part stays. On commit 4c8f4ed TOPP
+carries 121.7 fF (30.8 fF of it to INP) and TOPN 116.5 fF, and the signoff run
+of that commit reads a radix of 1.704 at tt_1v00_27, 1.716 at ss_0v95_m20 and
+1.677 at ff_1v10_85. Stage 2 must carry the same top-plate load, so its
+schematic estimate (and the one of stage 1 while it is simulated as a
+schematic) should be about 90 fF, not 15 fF.
