@@ -230,10 +230,10 @@ CM2_PLACES = {                   # (column, row) of the CM2 units, near common c
     "SUMN": [(14, 8), (14, 1), (2, 8), (2, 1), (9, 6), (9, 3), (5, 6), (5, 3), (9, 5)],
 }
 BOTTOM_LINES = {"INP": -1.3, "OUTP": -1.3, "INN": UNIT + 1.3, "OUTN": UNIT + 1.3}   # x in the unit
-BOTTOM_COLLECTOR_Y = {"OUTN": -1.5, "OUTP": -3.0, "INN": -4.5, "INP": -6.0}
+BOTTOM_COLLECTOR_Y = {"INP": -1.5, "OUTP": -3.0, "OUTN": -4.5, "INN": -6.0}   # each input beside its own output
 TOP_BUS_ROWS = {"TOPP": 1, "SUMP": 3, "SUMN": 6, "TOPN": 8}
 ARRAY_RIGHT = (ARRAY_COLUMNS + 1) * PITCH_X + UNIT + 2.5
-BOTTOM_BUS_X = {net: ARRAY_RIGHT + offset for net, offset in (("INP", 0.5), ("INN", 1.5), ("OUTP", 2.5), ("OUTN", 3.5))}
+BOTTOM_BUS_X = {net: ARRAY_RIGHT + offset for net, offset in (("INN", 0.5), ("OUTN", 1.5), ("OUTP", 2.5), ("INP", 3.5))}
 TOP_RISER_X = {net: ARRAY_RIGHT + offset for net, offset in (("TOPP", 6.0), ("SUMP", 12.0), ("SUMN", 18.0), ("TOPN", 24.0))}
 
 
@@ -340,9 +340,10 @@ P_GROUPS = {"logic": of_kind(MDAC_DEVICES, "pmos"), "AP": of_kind(ota_p, "pmos")
 P_ROW = [device for group in P_GROUPS.values() for device in group]
 N_ROW = [device for group in N_GROUPS.values() for device in group]
 
-# The plate nets lie between quiet or empty tracks, and each pair is drawn to the same length. Each opamp
+# The plate nets and the outputs lie between quiet or empty tracks, and each pair is drawn to the same length. Each opamp
 # group holds its own Coff, so the two groups are copies at different places and their own nets share tracks.
-nets = ["VSS", "", "TOPP", "VRP", "SUMP", "VCMR", "", "VB", "SUMN", "VRN", "TOPN", "", "VDD"]
+nets = ["OUTP", "", "VSS", "", "TOPP", "VRP", "", "SUMP", "", "VCMR", "", "VB", "", "SUMN", "", "VRN", "TOPN", "",
+        "VDD", "", "OUTN", ""]
 PAIRS = [("TOPP", "TOPN"), ("SUMP", "SUMN")]
 
 
