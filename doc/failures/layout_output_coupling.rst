@@ -30,3 +30,8 @@ starts above its own NMOS group. On commit d20eb1c the wiring is 199 fF on OUTP
 and 209 fF on OUTN, 46 fF of it between the two outputs, and the first-stage
 output X of each opamp carries 32 to 33 fF against 64 to 79 fF on commit
 795f9b0, before the regrouping.
+
+On commit c48e4b5 the two outputs also sit on tracks at the two edges of the
+channel, away from each other, and each opamp group is a copy of the other.
+There the wiring is 197 fF on OUTP and 210 fF on OUTN, with 44 fF between them,
+and X carries 28.0 and 27.7 fF.
