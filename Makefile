@@ -48,8 +48,17 @@ unit:
 	$(PYTHON) -m unittest discover -s tests
 
 # WHOLE CHECK
-test: seq controls seq-test unit
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+# The drawn block's configuration is short and runs on two cores beside the converter's.
+DRAWN := $(filter-out $(CONFIG),$(CONFIGS))
+
+test: seq controls seq-test unit build/layout/babra_mdac1.gds
+	status=0; jobs=""; \
+	for config in $(DRAWN); do \
+	  signoff run -j 2 $$config > build/$$(basename $$config .toml).log 2>&1 & jobs="$$jobs $$!"; \
+	done; \
+	signoff run $(CONFIG) || status=1; \
+	for job in $$jobs; do wait $$job || status=1; done; \
+	for config in $(DRAWN); do cat build/$$(basename $$config .toml).log; done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 # ONE CORNER

@@ -1,0 +1,96 @@
+Crossed corners
+===============
+
+Beside the three signed-off corners, each block's shortest bench was run once
+at the crossings that the specification's ranges allow, with no mismatch. The
+corners are in tests/crossings/crossings.toml and run by hand, outside CI:
+
+.. code-block:: sh
+
+   signoff sim tests/crossings/crossings.toml BENCH --corner NAME
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - ss_0v95_85
+     - ss
+     - 0.95 V
+     - 85 C
+     - wcs
+   * - ff_0v95_m20
+     - ff
+     - 0.95 V
+     - -20 C
+     - bcs
+   * - sf_0v95_m20
+     - sf
+     - 0.95 V
+     - -20 C
+     - typical
+   * - fs_0v95_m20
+     - fs
+     - 0.95 V
+     - -20 C
+     - typical
+   * - ss_0v95_m20_rcbcs
+     - ss
+     - 0.95 V
+     - -20 C
+     - bcs
+   * - ff_1v10_85_rcwcs
+     - ff
+     - 1.10 V
+     - 85 C
+     - wcs
+
+Results
+-------
+
+Bias (startup, iref_pct for the 1 us and 100 us ramps) and comparator
+(cmpos, offset_mv with its storage at the reset level) were run on the
+circuits and decks of commit 330385b.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - startup iref_pct
+     - cmpos offset_mv
+     - cmpos decision_ns
+   * - ss_0v95_85
+     - 99.56 to 100.0
+     - -0.37
+     - 2.40
+   * - ff_0v95_m20
+     - 99.99 to 100.0
+     - -0.02
+     - 1.44
+   * - sf_0v95_m20
+     - 99.97 to 100.0
+     - -0.21
+     - 2.13
+   * - fs_0v95_m20
+     - 99.98 to 100.0
+     - -0.14
+     - 2.18
+   * - ss_0v95_m20_rcbcs
+     - 99.98 to 100.0
+     - -0.37
+     - 3.76
+   * - ff_1v10_85_rcwcs
+     - 99.91 to 100.0
+     - -0.18
+     - 1.12
+
+One crossing failed on the first run: cmpos at ff_0v95_m20 stopped on
+'timestep too small' at 813 ns on node vrp. The deck drove the comparator's
+reference inputs from the bench's 100 ohm source with nothing but switch
+junctions on the line, a sub-picosecond node. The deck now carries the 60 fF
+wire load that the converter's top level puts on each reference line, and
+the run completes. The bias and comparator meet their rows at every crossing,
+so no crossing row was added for them.
