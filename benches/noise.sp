@@ -147,8 +147,8 @@ Esmp4 smpisland smpi3 xsmp.xnp.l2 xsmp.xp {2*c2share}
 
 .control
 set failed = 0
-echo "* noise runs, integrated from 1 kHz to 1 GHz" > noise.txt
-echo "method: one .noise run for each sampling event, in its static switch setting, from 1 kHz to 1 GHz"
+echo "* noise runs, each integrated from 1 kHz until its last decade adds less than 2 %" > noise.txt
+echo "method: one .noise run for each sampling event, in its static switch setting, from 1 kHz up"
 echo "method: a reset island (summing node, output and G node of the stage whose reset opens with the"
 echo "method: sample) is weighed by charge conservation in the same probe as the sampling capacitor, so"
 echo "method: the two add with their correlation. The SMP island, taken in the hold setting, is added"
@@ -291,13 +291,36 @@ foreach event 1 2 3 4
   destroy all
 
 * NOISE
-* Integrated from 1 kHz to 1 GHz, with each device's share in the integrated plot.
+* Each probe is integrated from 1 kHz to one decade more at a time, until the last decade adds less than
+* 2 % of its power. The integrated plot of that run holds each device's share.
   if $failed = 0
     foreach probe $probes
-      echo "event $name $probe" >> noise.txt
-      noise v($probe) vinp dec 20 1k 1g 1
-      print all >> noise.txt
+      noise v($probe) vinp dec 20 1k 1e7 1
+      let previous = onoise_total^2
+      set last = "$&previous"
       destroy all
+      set open = 1
+      foreach stop 1e8 1e9 1e10 1e11
+        if $open = 1
+          noise v($probe) vinp dec 20 1k $stop 1
+          let power = onoise_total^2
+          let share = (power - $last)/power
+          if share < 0.02
+            set open = 0
+          end
+          if $stop = 1e11
+            set open = 0
+          end
+          if $open = 0
+            echo "event $name $probe" >> noise.txt
+            echo "stop_hz = $stop" >> noise.txt
+            echo "last_decade_share = $&share" >> noise.txt
+            print all >> noise.txt
+          end
+          set last = "$&power"
+          destroy all
+        end
+      end
     end
   end
 end

@@ -8,8 +8,10 @@ Stage-1 residue settling with stage 2 and the comparators as its load
 .param vdd=1.0
 .param half=62.5n edge=0.2n
 .param vcm={0.8*vdd-0.3}
-* Stage-1 input of each frame, so that the residue is +0.44 V and then -0.44 V
-.param vin=0.4444
+* Stage-1 input of each frame, so that the residue passes +0.44 V and then -0.44 V at every corner
+.param vin=0.48
+* Half cycles by which stage 1 amplifies longer in each frame, 2 in the records of the final values
+.param holda=0 holdb=0
 * Start of h0 in the two frames, each after at least two half cycles of reset
 .param fa=125n fb=500n
 
@@ -54,8 +56,8 @@ Vcap cap_in 0 pwl(0 0
 + {fa+half-0.5n} 0 {fa+half-0.3n} {vdd} {fa+2*half+1n} {vdd} {fa+2*half+1.2n} 0
 + {fb+half-0.5n} 0 {fb+half-0.3n} {vdd} {fb+2*half+1n} {vdd} {fb+2*half+1.2n} 0)
 * Decision on X1 for the sample that stage 2 takes in h2: b = 1 in the first frame, b = 0 in the second
-Vth2 th2_in 0 pwl(0 0 {fa+2*half+1n} 0 {fa+2*half+1.2n} {vdd} {fa+3*half-1n} {vdd} {fa+3*half-0.8n} 0)
-Vtl2 tl2_in 0 pwl(0 0 {fb+2*half+1n} 0 {fb+2*half+1.2n} {vdd} {fb+3*half-1n} {vdd} {fb+3*half-0.8n} 0)
+Vth2 th2_in 0 pwl(0 0 {fa+2*half+1n} 0 {fa+2*half+1.2n} {vdd} {fa+(3+holda)*half-1n} {vdd} {fa+(3+holda)*half-0.8n} 0)
+Vtl2 tl2_in 0 pwl(0 0 {fb+2*half+1n} 0 {fb+2*half+1.2n} {vdd} {fb+(3+holdb)*half-1n} {vdd} {fb+(3+holdb)*half-0.8n} 0)
 Xbrst2 rst2 rst2_in vdd 0 sg13g2_buf_2
 Xbcinc cinc cinc_in vdd 0 sg13g2_buf_2
 Xbcap cap cap_in vdd 0 sg13g2_buf_2
@@ -64,11 +66,11 @@ Xbtl2 tl2 tl2_in vdd 0 sg13g2_buf_2
 
 * STAGE-1 CONTROLS
 Vrst1 rst1_in 0 pwl(0 {vdd}
-+ {fa+2*half-0.5n} {vdd} {fa+2*half-0.3n} 0 {fa+3*half+1n} 0 {fa+3*half+1.2n} {vdd}
-+ {fb+2*half-0.5n} {vdd} {fb+2*half-0.3n} 0 {fb+3*half+1n} 0 {fb+3*half+1.2n} {vdd})
++ {fa+2*half-0.5n} {vdd} {fa+2*half-0.3n} 0 {fa+(3+holda)*half+1n} 0 {fa+(3+holda)*half+1.2n} {vdd}
++ {fb+2*half-0.5n} {vdd} {fb+2*half-0.3n} 0 {fb+(3+holdb)*half+1n} 0 {fb+(3+holdb)*half+1.2n} {vdd})
 Vtg1 tg1_in 0 pwl(0 0
-+ {fa+2*half-0.5n} 0 {fa+2*half-0.3n} {vdd} {fa+3*half+1n} {vdd} {fa+3*half+1.2n} 0
-+ {fb+2*half-0.5n} 0 {fb+2*half-0.3n} {vdd} {fb+3*half+1n} {vdd} {fb+3*half+1.2n} 0)
++ {fa+2*half-0.5n} 0 {fa+2*half-0.3n} {vdd} {fa+(3+holda)*half+1n} {vdd} {fa+(3+holda)*half+1.2n} 0
++ {fb+2*half-0.5n} 0 {fb+2*half-0.3n} {vdd} {fb+(3+holdb)*half+1n} {vdd} {fb+(3+holdb)*half+1.2n} 0)
 * Decision on X1 in h1: subtract h in the first frame, add it in the second
 Vth1 th1_in 0 pwl(0 0 {fa+half+1n} 0 {fa+half+1.2n} {vdd} {fa+2*half-1n} {vdd} {fa+2*half-0.8n} 0)
 Vtl1 tl1_in 0 pwl(0 0 {fb+half+1n} 0 {fb+half+1.2n} {vdd} {fb+2*half-1n} {vdd} {fb+2*half-0.8n} 0)
@@ -97,6 +99,25 @@ tran 50p 690n 0 0.2n
 let residue = v(out1p) - v(out1n)
 let held = v(out2p) - v(out2n)
 wrdata settle.txt v(ph1) v(ph2) v(tg1) residue held
+rusage time totiter traniter accept
+
+* FINAL VALUES
+* The same frames with stage 1 amplifying two more half cycles, whose residue is the final value. Each
+* frame is held in a run of its own, because a held first frame changes the capture of the second by 1 %.
+alterparam holda=2
+reset
+tran 50p 445n 0 0.2n
+let residue = v(out1p) - v(out1n)
+let held = v(out2p) - v(out2n)
+wrdata settle_held_first.txt v(ph1) v(ph2) v(tg1) residue held
+rusage time totiter traniter accept
+alterparam holda=0
+alterparam holdb=2
+reset
+tran 50p 815n 0 0.2n
+let residue = v(out1p) - v(out1n)
+let held = v(out2p) - v(out2n)
+wrdata settle_held_second.txt v(ph1) v(ph2) v(tg1) residue held
 rusage time totiter traniter accept
 .endc
 .end

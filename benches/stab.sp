@@ -146,6 +146,7 @@ XC30 out vcmr cap_cmim w=5.11u l=5.11u
 set wr_vecnames
 set wr_singlescale
 save oapa outa oapb outb vzpa#branch vzpb#branch samp snet vzs#branch
+echo "* setting opamp device margin" > saturation.txt
 
 * CONFIGURATIONS
 * Each set holds the switches of the stage under test and of its neighbour. While a stage amplifies, its neighbour
@@ -197,6 +198,30 @@ foreach set 1 2 3
     alterparam bn_tg=0
     alterparam bn_th=1
   end
+
+* SATURATION AT REST
+* Each opamp of the stage under test at the levels of this setting, its margin as |VDS| - |VDSsat| for
+* every device of the signal path.
+  alterparam vinj=0
+  alterparam iinj=0
+  reset
+  op
+  if $set < 3
+    set amps = ( xapa xana xapb xanb )
+  else
+    set amps = ( xapb xanb )
+  end
+  foreach amp $amps
+    foreach dev xm3 xm4 xm14 xm15 xm6
+      let margin = abs(@n.{$amp}.{$dev}.nsg13_lv_nmos[vds]) - abs(@n.{$amp}.{$dev}.nsg13_lv_nmos[vdss])
+      echo "$name $amp $dev $&margin" >> saturation.txt
+    end
+    foreach dev xm1 xm2 xm16 xm17 xm5 xm7
+      let margin = abs(@n.{$amp}.{$dev}.nsg13_lv_pmos[vds]) - abs(@n.{$amp}.{$dev}.nsg13_lv_pmos[vdss])
+      echo "$name $amp $dev $&margin" >> saturation.txt
+    end
+  end
+  destroy all
 
 * MIDDLEBROOK DOUBLE INJECTION
 * The N side is driven in phase for the common-mode loop and in antiphase for the differential one, and the P side

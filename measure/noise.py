@@ -8,6 +8,7 @@ from collections import defaultdict
 RADIX = 1.8               # each stage, nominal with finite gain
 LAST_SAMPLE = 11          # the residue of h11 is the last one that the other stage samples
 TOLERANCE = 0.01          # sum of device powers against the total, relative
+CONVERGED = 0.02          # largest share of a probe's power in the last decade it integrates
 
 SECTIONS = {
     ("capture", "capall"), ("capture", "capisland"),
@@ -29,7 +30,8 @@ def read(path):
     """{(event, probe): {device: power}} from the deck's file ($SIGNOFF_DIR/noise.txt by default).
 
     Each .noise run is a section headed "event EVENT PROBE" and holding the integrated plot as ngspice
-    prints it ("onoise_total_DEVICE_SOURCE = volts rms").
+    prints it ("onoise_total_DEVICE_SOURCE = volts rms"), the upper frequency (stop_hz) and the share of
+    the power that its last decade adds (last_decade_share), which must stay below CONVERGED.
     """
     try:
         with open(path) as stream:
@@ -37,6 +39,7 @@ def read(path):
     except OSError as error:
         raise MeasureError(f"{path}: {error.strerror}") from None
     sections = {}
+    shares = {}
     current = None
     for number, line in enumerate(lines, start=1):
         words = line.split()
@@ -46,6 +49,7 @@ def read(path):
             if len(words) != 3 or tuple(words[1:]) in sections:
                 raise MeasureError(f"{path}, line {number}: bad or repeated section head {line.strip()!r}")
             current = sections[tuple(words[1:])] = defaultdict(list)
+            shares[tuple(words[1:])] = None
             continue
         name, equals, value = line.rpartition(" = ")
         if not equals or current is None:
@@ -58,10 +62,15 @@ def read(path):
             raise MeasureError(f"{path}, line {number}: {name.strip()} = {value.strip()}")
         if name.startswith("onoise_total"):
             current[name.strip()].append(number_value)
+        elif name.strip() == "last_decade_share":
+            shares[next(reversed(sections))] = number_value
     missing = sorted(SECTIONS - set(sections))
     if missing:
         raise MeasureError(f"{path}: no run for {', '.join(' '.join(key) for key in missing)}")
-    return {key: sources(key, sections[key]) for key in SECTIONS}
+    for key in SECTIONS:
+        if shares[key] is None:
+            raise MeasureError(f"{' '.join(key)}: no last_decade_share")
+    return {key: sources(key, sections[key]) for key in SECTIONS}, {key: shares[key] for key in SECTIONS}
 
 
 def sources(key, section):
@@ -121,13 +130,18 @@ def figures(runs, radix=RADIX):
     devices = defaultdict(float)
     for share, run, gain in weights(radix):
         for device, power in runs[run].items():
+            group = "opamp" if OPAMP.search(device) else "ktc"
             shares[share] += gain * power
-            groups["opamp" if OPAMP.search(device) else "ktc"] += gain * power
+            shares[f"{share}_{group}"] += gain * power
+            groups[group] += gain * power
             devices[device] += gain * power
     island = sum(gain * sum(runs[run].values()) for run, gain in island_weights(radix))
-    total = sum(shares.values())
+    total = groups["ktc"] + groups["opamp"]
     values = {"vn_uv": total, "vn_ktc_uv": groups["ktc"], "vn_opamp_uv": groups["opamp"]}
-    values.update({f"vn_{share}_uv": shares[share] for share in ("capture", "hold", "residue1", "later")})
+    for share in ("capture", "hold", "residue1", "later"):
+        values[f"vn_{share}_uv"] = shares[share]
+        values[f"vn_{share}_ktc_uv"] = shares[f"{share}_ktc"]
+        values[f"vn_{share}_opamp_uv"] = shares[f"{share}_opamp"]
     values["vn_island_uv"] = island
     largest = sorted(devices.items(), key=lambda item: -item[1])[:12]
     return ({name: math.sqrt(power) * 1e6 for name, power in values.items()},
@@ -137,15 +151,25 @@ def figures(runs, radix=RADIX):
 def main(argv):
     path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "noise.txt")
     try:
-        values, largest = figures(read(path))
+        runs, converged = read(path)
+        values, largest = figures(runs)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
+    for (event, probe), share in sorted(converged.items()):
+        print(f"{event} {probe}: last decade {share * 100:.2f} % of the power")
     for name, value in values.items():
         print(f"{name} = {value:.4g}")
     print("largest contributors, input referred:")
     for device, value in largest:
         print(f"  {device:48s} {value:8.2f} uV")
+
+    # The figures above are printed for diagnosis even when a probe has not converged, but the bench fails.
+    open_probes = [" ".join(key) for key, share in sorted(converged.items()) if share >= CONVERGED]
+    if open_probes:
+        print(f"error: {', '.join(open_probes)}: the last decade adds {CONVERGED * 100:.0f} % or more of the power, "
+              f"so the integral has not converged", file=sys.stderr)
+        sys.exit(1)
 
 
 if __name__ == "__main__":

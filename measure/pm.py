@@ -45,7 +45,46 @@ def margin(frequency, loop_gain):
     return worst[0], worst[1], 20 * level[0]
 
 
-def main(paths):
+SETTINGS = ("amplify", "reset", "capture")
+
+
+def saturation(path):
+    """{setting: (least margin in V, opamp, device)} from the deck's table of |VDS| - |VDSsat| at rest."""
+    try:
+        with open(path) as stream:
+            lines = stream.read().splitlines()
+    except OSError as error:
+        raise wave.WaveError(f"{path}: {error.strerror}") from None
+    least = {}
+    for number, line in enumerate(lines, start=1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if len(words) != 4 or words[0] not in SETTINGS:
+            raise wave.WaveError(f"{path}, line {number}: unreadable line {line.strip()!r}")
+        try:
+            margin = float(words[3])
+        except ValueError:
+            raise wave.WaveError(f"{path}, line {number}: {words[3]!r} is not a number") from None
+        if not math.isfinite(margin):
+            raise wave.WaveError(f"{path}, line {number}: the margin is not finite")
+        if words[0] not in least or margin < least[words[0]][0]:
+            least[words[0]] = (margin, words[1], words[2])
+    missing = [setting for setting in SETTINGS if setting not in least]
+    if missing:
+        raise wave.WaveError(f"{path}: no margins for {', '.join(missing)}")
+    return least
+
+
+def main(paths, saturation_path=None):
+    if saturation_path:
+        try:
+            least = saturation(saturation_path)
+        except wave.WaveError as error:
+            wave.fail(str(error))
+        for setting, (least_margin, amp, device) in least.items():
+            print(f"{setting}: least saturation margin at rest {least_margin * 1e3:.1f} mV ({amp} {device})")
+        print(f"sat_margin_mv = {min(value[0] for value in least.values()) * 1e3:.1f}")
     for path in paths:
         try:
             table = wave.read(path)
@@ -62,9 +101,10 @@ def main(paths):
 
 if __name__ == "__main__":
     if len(sys.argv) > 1:
-        main(sys.argv[1:])
+        tables = [path for path in sys.argv[1:] if Path(path).stem.startswith("saturation")]
+        main([path for path in sys.argv[1:] if path not in tables], tables[0] if tables else None)
     else:
         folder = os.environ.get("SIGNOFF_DIR")
         if not folder:
             wave.fail("give the loop files, or set SIGNOFF_DIR")
-        main([os.path.join(folder, f"loop_{name}.txt") for name in LOOPS])
+        main([os.path.join(folder, f"loop_{name}.txt") for name in LOOPS], os.path.join(folder, "saturation.txt"))

@@ -9,6 +9,8 @@ import spicewave as wave  # noqa: E402
 
 HALF_REFERENCE = 0.2
 ACCURACY = 1e-3
+LEVEL = 0.44              # least residue the bench must exercise, differential
+EXTRA_HALF_CYCLES = 2     # the held record amplifies this much longer
 
 
 def edges(times, values, threshold):
@@ -21,17 +23,19 @@ def edges(times, values, threshold):
     return found[True], found[False]
 
 
-def settling_time(times, values, start, end):
-    """Time from start until the value stays within ACCURACY of its step, taking the value at end as final."""
-    first, final = wave.at(times, values, start), wave.at(times, values, end)
+def settling_time(times, values, start, end, final):
+    """Time from start until the value stays within ACCURACY of its step to final, up to end."""
+    first = wave.at(times, values, start)
     band = ACCURACY * abs(final - first)
     inside = (times > start) & (times < end)
     window_times = numpy.concatenate(([start], times[inside], [end]))
-    error = numpy.abs(numpy.concatenate(([first], values[inside], [final])) - final)
+    error = numpy.abs(numpy.concatenate(([first], values[inside], [wave.at(times, values, end)])) - final)
     outside = numpy.nonzero(error > band)[0]
     if len(outside) == 0:
         return 0.0
     last = outside[-1]
+    if last == len(error) - 1:
+        return end - start
     share = (error[last] - band) / (error[last] - error[last + 1])
     return window_times[last] + share * (window_times[last + 1] - window_times[last]) - start
 
@@ -57,37 +61,67 @@ def frames(table):
     return found
 
 
-def main(path):
+def load(path):
+    table = wave.read(path)
+    missing = {"time", "v(ph1)", "v(ph2)", "v(tg1)", "residue", "held"} - set(table)
+    if missing:
+        raise wave.WaveError(f"{path}: no vector {', '.join(sorted(missing))}")
+    return table
+
+
+def final_value(tables, end):
+    """Residue EXTRA_HALF_CYCLES after the normal end, from the held record that keeps TG1 closed until then."""
+    for table in tables:
+        threshold = 0.5 * numpy.max(table["v(ph1)"])
+        rises, _ = edges(table["time"], table["v(ph1)"], threshold)
+        if len(rises) < 2:
+            raise wave.WaveError("a held record has fewer than two PH1 rises")
+        instant = end + EXTRA_HALF_CYCLES * 0.5 * float(numpy.median(numpy.diff(rises)))
+        if instant > table["time"][-1]:
+            continue
+        window = (table["time"] >= end) & (table["time"] <= instant)
+        if numpy.min(table["v(tg1)"][window]) > threshold and wave.at(table["time"], table["v(tg1)"], instant) > threshold:
+            return wave.at(table["time"], table["residue"], instant)
+    raise wave.WaveError(f"no held record amplifies from {end * 1e9:.1f} ns for {EXTRA_HALF_CYCLES} more half cycles")
+
+
+def main(path, held_paths):
     try:
-        table = wave.read(path)
-        missing = {"time", "v(ph1)", "v(ph2)", "v(tg1)", "residue", "held"} - set(table)
-        if missing:
-            raise wave.WaveError(f"{path}: no vector {', '.join(sorted(missing))}")
+        table = load(path)
+        held_tables = [load(held_path) for held_path in held_paths]
         results = []
         for start, end, hold in frames(table):
             held = wave.at(table["time"], table["held"], hold)
+            final = final_value(held_tables, end)
             residue = wave.at(table["time"], table["residue"], end)
-            results.append((start, held, residue, settling_time(table["time"], table["residue"], start, end)))
+            results.append((start, held, final, residue, settling_time(table["time"], table["residue"], start, end, final)))
     except wave.WaveError as error:
         wave.fail(str(error))
 
-    for start, held, residue, time in results:
-        print(f"frame amplifying from {start * 1e9:.1f} ns: X1 {held:.4f} V, residue {residue:.4f} V")
+    short = False
+    for start, held, final, residue, time in results:
+        print(f"frame amplifying from {start * 1e9:.1f} ns: X1 {held:.4f} V, residue {residue:.4f} V at the phase end, "
+              f"final {final:.4f} V")
         print(f"ts_ns = {time * 1e9:.2f}")
-        print(f"residue_v = {residue:.4f}")
+        print(f"residue_v = {final:.4f}")
+        short = short or abs(final) < LEVEL
 
     # The deck subtracts h for a positive X1 and adds it for a negative one.
     positive = [result for result in results if result[1] > 0]
     negative = [result for result in results if result[1] < 0]
     if positive and negative:
-        (_, held_up, residue_up, _), (_, held_down, residue_down, _) = positive[0], negative[0]
+        (_, held_up, residue_up, _, _), (_, held_down, residue_down, _, _) = positive[0], negative[0]
         print(f"radix = {(residue_up - residue_down) / (held_up - held_down - 2 * HALF_REFERENCE):.4f}")
+    if short:
+        wave.fail(f"a residue stayed below {LEVEL} V, so the bench did not exercise the full step")
 
 
 if __name__ == "__main__":
-    if len(sys.argv) > 1:
-        main(sys.argv[1])
+    if len(sys.argv) > 2:
+        main(sys.argv[1], sys.argv[2:])
     elif os.environ.get("SIGNOFF_DIR"):
-        main(os.path.join(os.environ["SIGNOFF_DIR"], "settle.txt"))
+        folder = os.environ["SIGNOFF_DIR"]
+        main(os.path.join(folder, "settle.txt"),
+             [os.path.join(folder, f"settle_held_{frame}.txt") for frame in ("first", "second")])
     else:
-        wave.fail("give the record, or set SIGNOFF_DIR")
+        wave.fail("give the record and the held records, or set SIGNOFF_DIR")

@@ -102,7 +102,7 @@ XCM2P5 SUMP OUTN cap_cmim w=5.11u l=5.11u
 XCM2P6 SUMP OUTN cap_cmim w=5.11u l=5.11u
 XCM2P7 SUMP OUTN cap_cmim w=5.11u l=5.11u
 XCM2P8 SUMP OUTN cap_cmim w=5.11u l=5.11u
-XCOP GP SUMP cap_cmim w=25.6u l=25.6u $ Coff, 1 pF against 0.15 pF of opamp input
+XCOP GP SUMP cap_cmim w=44.3u l=44.3u $ Coff, 3 pF, so the reset switch noise it keeps is small
 XMTGP TOPP TG SUMP VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ 190 ohm at ss, in series with Cs in the loop
 XMTHP TOPP TH VRP VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ below 1 kohm at 0.2 V, settles Cs in 10 ns
 XMTLP TOPP TL VRN VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -110,8 +110,8 @@ XMTZP TOPP TZ VCMR VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u
 XMRSP SUMP RST VCMR VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * Reset divider: XMRG has half the resistance of XMRO, so the reset feedback factor is about 1/3 and the
 * reset loop keeps its phase margin under the 4 pF reset load. The output then rests at VCMR plus 3 offsets.
-XMROP OUTP RST GP VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 1.3 kohm
-XMRGP GP RST VCMR VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMROP OUTP RST GP VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 330 ohm, so the G pole with 3 pF of Coff stays near 300 MHz
+XMRGP GP RST VCMR VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XCWSP SUMP VSS cparasitic c=15f
 XCWTP TOPP VSS cparasitic c=15f
 XCWGP GP VSS cparasitic c=5f
@@ -201,14 +201,14 @@ XCM2N5 SUMN OUTP cap_cmim w=5.11u l=5.11u
 XCM2N6 SUMN OUTP cap_cmim w=5.11u l=5.11u
 XCM2N7 SUMN OUTP cap_cmim w=5.11u l=5.11u
 XCM2N8 SUMN OUTP cap_cmim w=5.11u l=5.11u
-XCON GN SUMN cap_cmim w=25.6u l=25.6u
+XCON GN SUMN cap_cmim w=44.3u l=44.3u
 XMTGN TOPN TG SUMN VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 XMTHN TOPN TH VRN VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMTLN TOPN TL VRP VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMTZN TOPN TZ VCMR VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMRSN SUMN RST VCMR VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMRON OUTN RST GN VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMRGN GN RST VCMR VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMRON OUTN RST GN VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMRGN GN RST VCMR VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XCWSN SUMN VSS cparasitic c=15f
 XCWTN TOPN VSS cparasitic c=15f
 XCWGN GN VSS cparasitic c=5f

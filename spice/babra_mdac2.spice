@@ -141,18 +141,19 @@ XCIP27 CIP SP cap_cmim w=5.11u l=5.11u
 XCIP28 CIP SP cap_cmim w=5.11u l=5.11u
 XCIP29 CIP SP cap_cmim w=5.11u l=5.11u
 XCIP30 CIP SP cap_cmim w=5.11u l=5.11u
-XCOP GP SUMP cap_cmim w=25.6u l=25.6u $ Coff, 1 pF against 0.15 pF of opamp input
+XCOP GP SUMP cap_cmim w=44.3u l=44.3u $ Coff, 3 pF, so the reset switch noise it keeps is small
 XMTGP TOPP TG SUMP VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ 190 ohm at ss, in series with Cs in the loop
 XMTHP TOPP TH VRP VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ below 1 kohm at 0.2 V, settles Cs in 10 ns
 XMTLP TOPP TL VRN VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMTZP TOPP VSS VCMR VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ dummy of stage 1's zero switch, for the same top-plate load
 XMM2P M2P CINC SUMP VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ small against CM2
 XMCAP CIP CAP SUMP VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ as XMTG, in series with Cin in the capture loop
 XMCIP CIP CINC VCMR VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMRSP SUMP RST VCMR VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * Reset divider: XMRG has half the resistance of XMRO, so the reset feedback factor is about 1/3 and the
 * reset loop keeps its phase margin under the 4 pF reset load. The output then rests at VCMR plus 3 offsets.
-XMROP OUTP RST GP VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 1.3 kohm
-XMRGP GP RST VCMR VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMROP OUTP RST GP VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 330 ohm, so the G pole with 3 pF of Coff stays near 300 MHz
+XMRGP GP RST VCMR VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XCWSP SUMP VSS cparasitic c=15f
 XCWTP TOPP VSS cparasitic c=15f
 XCWCP CIP VSS cparasitic c=15f
@@ -275,16 +276,17 @@ XCIN27 CIN SN cap_cmim w=5.11u l=5.11u
 XCIN28 CIN SN cap_cmim w=5.11u l=5.11u
 XCIN29 CIN SN cap_cmim w=5.11u l=5.11u
 XCIN30 CIN SN cap_cmim w=5.11u l=5.11u
-XCON GN SUMN cap_cmim w=25.6u l=25.6u
+XCON GN SUMN cap_cmim w=44.3u l=44.3u
 XMTGN TOPN TG SUMN VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 XMTHN TOPN TH VRN VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMTLN TOPN TL VRP VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMTZN TOPN VSS VCMR VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMM2N M2N CINC SUMN VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMCAN CIN CAP SUMN VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 XMCIN CIN CINC VCMR VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMRSN SUMN RST VCMR VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMRON OUTN RST GN VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMRGN GN RST VCMR VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMRON OUTN RST GN VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMRGN GN RST VCMR VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XCWSN SUMN VSS cparasitic c=15f
 XCWTN TOPN VSS cparasitic c=15f
 XCWCN CIN VSS cparasitic c=15f

@@ -1,32 +1,37 @@
 .subckt babra_ota INP INN OUT VB VDD VSS
 
 * BIAS
-XM11 NB VB VDD VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 10 uA, twice the VB diode
-XM10 NB NB VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ unit for the sinks and XM6
-XM12 NC VB VDD VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 5 uA
-XM13 NC NC VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ narrow and long, so F1 and F2 sit near 0.15 V
+XMBN NB VB VDD VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 2 VB units
+XMSR NB NB VSS VSS sg13_lv_nmos w=3.45u l=2u ng=1 as=1.17p ad=1.17p ps=7.58u pd=7.58u $ sink replica
+XMBC NC VB VDD VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 2 VB units
+XMCR NC NC RC VSS sg13_lv_nmos w=0.4u l=1u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ cascode replica at high density
+* The drop across XRC scales with the bias current, which the constant-gm bias sets by rppd, so F1 follows
+* the sinks' saturation voltage over the corners.
+XRC RC VSS VSS rppd w=0.5u l=4u b=0
+XCNB NB VSS cap_cmim w=25.6u l=25.6u $ 1 pF
+XCNC NC VSS cap_cmim w=18.1u l=18.1u $ 0.5 pF
 
 * INPUT STAGE
 * Fingers stay at 5 um or less, because the model reads a threshold about 0.3 V higher on fingers much wider than 10 um.
-XM5 TAIL VB VDD VDD sg13_lv_pmos w=64u l=1u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u $ 160 uA, 32 VB units
-* The pair sits in its own well on TAIL, so body effect does not eat the tail's headroom at 0.95 V.
-XM1 F1 INN TAIL TAIL sg13_lv_pmos w=80u l=0.4u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u $ weak inversion, 1.2 mS
-XM2 F2 INP TAIL TAIL sg13_lv_pmos w=80u l=0.4u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
-XM3 F1 NB VSS VSS sg13_lv_nmos w=48u l=1u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u $ about 100 uA at 0.15 V
-XM4 F2 NB VSS VSS sg13_lv_nmos w=48u l=1u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u
-XM14 D1 NC F1 VSS sg13_lv_nmos w=10u l=0.3u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ folded cascode, about 20 uA
-XM15 X NC F2 VSS sg13_lv_nmos w=10u l=0.3u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-XM16 D1 D1 VDD VDD sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ long, for output resistance
-XM17 X D1 VDD VDD sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XM5 TAIL VB VDD VDD sg13_lv_pmos w=80u l=1u ng=20 as=16.4p ad=15.2p ps=96.4u pd=87.6u $ 40 VB units
+* The pair's bulk on VDD lifts TAIL, which the pair needs above F1 at ff_1v10_85.
+XM1 F1 INN TAIL VDD sg13_lv_pmos w=160u l=0.4u ng=32 as=25.6p ad=24.8p ps=171.2u pd=169.6u $ weak inversion, 1.7 mS
+XM2 F2 INP TAIL VDD sg13_lv_pmos w=160u l=0.4u ng=32 as=25.6p ad=24.8p ps=171.2u pd=169.6u
+XM3 F1 NB VSS VSS sg13_lv_nmos w=44u l=2u ng=8 as=7.92p ad=7.48p ps=54.52u pd=50.16u $ 23 replica units, 0.3 of a pair side in the cascode
+XM4 F2 NB VSS VSS sg13_lv_nmos w=44u l=2u ng=8 as=7.92p ad=7.48p ps=54.52u pd=50.16u
+XM14 D1 NC F1 VSS sg13_lv_nmos w=12u l=0.3u ng=2 as=4.08p ad=2.28p ps=25.4u pd=12.76u
+XM15 X NC F2 VSS sg13_lv_nmos w=12u l=0.3u ng=2 as=4.08p ad=2.28p ps=25.4u pd=12.76u
+XM16 D1 D1 VDD VDD sg13_lv_pmos w=24u l=0.5u ng=4 as=4.68p ad=4.08p ps=31.56u pd=28.72u
+XM17 X D1 VDD VDD sg13_lv_pmos w=24u l=0.5u ng=4 as=4.68p ad=4.08p ps=31.56u pd=28.72u
 
 * CLASS-AB OUTPUT STAGE
-XM7 OUT X VDD VDD sg13_lv_pmos w=48u l=0.5u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u $ 120 uA, pulls up from the reset level
-XM6 OUT NG VSS VSS sg13_lv_nmos w=48u l=1u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u $ 12 NB units at rest
+XM7 OUT X VDD VDD sg13_lv_pmos w=64u l=0.5u ng=16 as=11.6p ad=10.4p ps=79.5u pd=69.3u $ wide, so X sits high enough for XM15
+XM6 OUT NG VSS VSS sg13_lv_nmos w=41.4u l=2u ng=8 as=7.45p ad=7.04p ps=51.5u pd=47.3u $ 12 replica units at rest
 * X drives the sink through CB, and RB gives NG its DC level from NB with a time constant of about 0.5 us.
-XCB X NG cap_cmim w=25.6u l=25.6u $ 1 pF against 0.4 pF of XM6 gate
+XCB X NG cap_cmim w=25.6u l=25.6u
 XRB NB NG VSS rppd w=0.5u l=800u b=0 $ about 400 kohm
 
 * COMPENSATION
-* Cascode (indirect) compensation into F2 keeps the second pole clear of the common-mode loop.
-XCC F2 OUT cap_cmim w=26u l=26u $ 1.03 pF, common-mode loop at 60 deg or more
+* Cascode compensation into F2 keeps the second pole clear of the common-mode loop.
+XCC F2 OUT cap_cmim w=29.6u l=29.6u $ 1.3 pF
 .ends babra_ota

@@ -35,12 +35,12 @@ def section(sources):
     return "\n".join(lines) + "\n"
 
 
-def bench_file(sections, skip=()):
+def bench_file(sections, skip=(), share=0.004):
     """The deck's file, from {(event, probe): printed plot}."""
-    text = "* noise runs, integrated from 1 kHz to 1 GHz\n"
+    text = "* noise runs, each integrated from 1 kHz until its last decade adds less than 2 %\n"
     for run in RUNS:
         if run not in skip:
-            text += f"event {run[0]} {run[1]}\n" + sections[run]
+            text += f"event {run[0]} {run[1]}\nstop_hz = 1e9\nlast_decade_share = {share}\n" + sections[run]
     return text
 
 
@@ -49,7 +49,7 @@ def figures_of(text):
         path = os.path.join(folder, "noise.txt")
         with open(path, "w") as stream:
             stream.write(text)
-        return noise.figures(noise.read(path))[0]
+        return noise.figures(noise.read(path)[0])[0]
 
 
 class KnownAnswers(unittest.TestCase):
@@ -150,6 +150,21 @@ class Files(unittest.TestCase):
 
     def test_stray_line_fails(self):
         self.assertNotEqual(self.run_script(self.good() + "noise simulation(s) aborted\n").returncode, 0)
+
+    def test_unconverged_probe_fails(self):
+        text = bench_file(dict.fromkeys(RUNS, case("noise_rc.txt")), share=0.021)
+        done = self.run_script(text)
+        self.assertNotEqual(done.returncode, 0)
+        self.assertIn("not converged", done.stderr)
+
+    def test_converged_share_printed(self):
+        done = self.run_script(bench_file(dict.fromkeys(RUNS, case("noise_rc.txt")), share=0.0195))
+        self.assertEqual(done.returncode, 0, done.stderr)
+        self.assertIn("capture capall: last decade 1.95 %", done.stdout)
+
+    def test_missing_share_fails(self):
+        text = self.good().replace("last_decade_share = 0.004\n", "", 1)
+        self.assertNotEqual(self.run_script(text).returncode, 0)
 
     def test_repeated_run_fails(self):
         text = self.good() + "event hold holdall\n" + case("noise_rc.txt")

@@ -103,5 +103,46 @@ class Command(unittest.TestCase):
         self.assertNotEqual(done.returncode, 0)
 
 
+class Saturation(unittest.TestCase):
+    TABLE = ("* setting opamp device margin\n"
+             "amplify xapa xm3 0.081\namplify xapa xm1 0.30\namplify xanb xm15 0.064\n"
+             "reset xapa xm6 -0.012\nreset xana xm3 0.09\ncapture xapb xm14 0.12\n")
+
+    def table(self, folder, text):
+        path = os.path.join(folder, "saturation.txt")
+        with open(path, "w") as stream:
+            stream.write(text)
+        return path
+
+    def test_least_margin_of_each_setting(self):
+        with tempfile.TemporaryDirectory() as folder:
+            least = pm.saturation(self.table(folder, self.TABLE))
+        self.assertEqual(least["amplify"], (0.064, "xanb", "xm15"))
+        self.assertEqual(least["reset"], (-0.012, "xapa", "xm6"))
+        self.assertEqual(least["capture"], (0.12, "xapb", "xm14"))
+
+    def test_figure_printed_with_its_sign(self):
+        with tempfile.TemporaryDirectory() as folder:
+            loop = write(folder, "wide", FREQUENCY, two_pole(1000, 10e3, 10e6))
+            done = subprocess.run([sys.executable, os.path.join(ROOT, "measure", "pm.py"), loop,
+                                   self.table(folder, self.TABLE)], capture_output=True, text=True, cwd=ROOT)
+        self.assertEqual(done.returncode, 0, done.stderr)
+        self.assertIn("sat_margin_mv = -12.0", done.stdout)
+        self.assertIn("reset: least saturation margin at rest -12.0 mV (xapa xm6)", done.stdout)
+
+    def test_missing_setting_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = self.table(folder, self.TABLE.replace("capture xapb xm14 0.12\n", ""))
+            with self.assertRaises(wave.WaveError):
+                pm.saturation(path)
+
+    def test_garbled_margin_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            for bad in ("reset xana xm3 0.0x9\n", "reset xana xm3\n", "hold xana xm3 0.09\n", "reset xana xm3 nan\n"):
+                path = self.table(folder, self.TABLE.replace("reset xana xm3 0.09\n", bad))
+                with self.assertRaises(wave.WaveError):
+                    pm.saturation(path)
+
+
 if __name__ == "__main__":
     unittest.main()

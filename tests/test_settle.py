@@ -22,28 +22,28 @@ def pulses(times, starts, width):
     return level
 
 
-def record(taus, finals, held):
-    """Two frames whose stage 1 amplifies from 251 ns and 626 ns, settling exponentially and reset to 0 in between."""
-    times = numpy.arange(0, 700e-9, STEP)
-    ph1 = pulses(times, numpy.arange(0, 6) * 2 * HALF + 1e-9, 60.3e-9)
-    ph2 = pulses(times, numpy.arange(0, 6) * 2 * HALF + HALF + 1e-9, 60.3e-9)
-    tg1 = pulses(times, [250e-9 - 0.5e-9, 625e-9 - 0.5e-9], HALF + 1.3e-9)
+def record(taus, finals, held, extra=0):
+    """Two frames whose stage 1 amplifies from 251 ns and 626 ns for 1 + extra half cycles, settling exponentially
+    and reset to 0 in between."""
+    times = numpy.arange(0, 830e-9, STEP)
+    ph1 = pulses(times, numpy.arange(0, 7) * 2 * HALF + 1e-9, 60.3e-9)
+    ph2 = pulses(times, numpy.arange(0, 7) * 2 * HALF + HALF + 1e-9, 60.3e-9)
+    tg1 = pulses(times, [250e-9 - 0.5e-9, 625e-9 - 0.5e-9], (1 + extra) * HALF + 1.3e-9)
     residue = numpy.zeros_like(times)
     for start, tau, final in zip((251.1e-9, 626.1e-9), taus, finals):
-        inside = (times >= start) & (times < start + HALF)
+        inside = (times >= start) & (times < start + (1 + extra) * HALF)
         residue[inside] = final * (1 - numpy.exp(-(times[inside] - start) / tau))
     hold = numpy.where(times < 400e-9, held[0], held[1])
     return times, numpy.column_stack([times, ph1, ph2, tg1, residue, hold])
 
 
 def expected_time(tau):
-    """Settling time of final (1 - exp(-t/tau)) to 0.1 % of its value at the PH1 fall, 60.3 ns after the start."""
-    tail = math.exp(-60.3e-9 / tau)
-    return -tau * math.log(tail + 1e-3 * (1 - tail))
+    """Settling time of final (1 - exp(-t/tau)) to 0.1 % of final."""
+    return tau * math.log(1e3)
 
 
-def write(folder, table):
-    path = os.path.join(folder, "settle.txt")
+def write(folder, table, name="settle.txt"):
+    path = os.path.join(folder, name)
     with open(path, "w") as stream:
         stream.write(" time v(ph1) v(ph2) v(tg1) residue held\n")
         for row in table:
@@ -51,8 +51,8 @@ def write(folder, table):
     return path
 
 
-def run(path):
-    done = subprocess.run([sys.executable, os.path.join(ROOT, "measure", "settle.py"), path],
+def run(path, held_path):
+    done = subprocess.run([sys.executable, os.path.join(ROOT, "measure", "settle.py"), path, held_path],
                           capture_output=True, text=True, cwd=ROOT)
     values = {}
     for line in done.stdout.splitlines():
@@ -63,20 +63,41 @@ def run(path):
 
 
 class Settling(unittest.TestCase):
-    def measure(self, taus, finals, held):
+    def measure(self, taus, finals, held, extra=2):
         with tempfile.TemporaryDirectory() as folder:
-            return run(write(folder, record(taus, finals, held)[1]))
+            return run(write(folder, record(taus, finals, held)[1]),
+                       write(folder, record(taus, finals, held, extra)[1], "settle_held.txt"))
 
     def test_known_time_constants(self):
-        code, values = self.measure((5e-9, 2.5e-9), (0.414, -0.414), (0.43, -0.43))
+        code, values = self.measure((5e-9, 2.5e-9), (0.45, -0.45), (0.45, -0.45))
         self.assertEqual(code, 0)
         self.assertAlmostEqual(values["ts_ns"][0], expected_time(5e-9) * 1e9, delta=0.1)
         self.assertAlmostEqual(values["ts_ns"][1], expected_time(2.5e-9) * 1e9, delta=0.1)
-        self.assertAlmostEqual(values["residue_v"][0], 0.414, delta=1e-4)
-        self.assertAlmostEqual(values["residue_v"][1], -0.414, delta=1e-4)
+        self.assertAlmostEqual(values["residue_v"][0], 0.45, delta=1e-4)
+        self.assertAlmostEqual(values["residue_v"][1], -0.45, delta=1e-4)
+
+    def test_final_value_from_the_held_record(self):
+        # At 8 ns the phase end is still 0.05 % short, so a final value read there would give 52 ns, not 55 ns.
+        code, values = self.measure((8e-9, 2.5e-9), (0.45, -0.45), (0.45, -0.45))
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(values["ts_ns"][0], expected_time(8e-9) * 1e9, delta=0.1)
+
+    def test_unsettled_phase_gives_the_whole_phase(self):
+        _, values = self.measure((12e-9, 2.5e-9), (0.45, -0.45), (0.45, -0.45))
+        self.assertGreater(values["ts_ns"][0], 60)
+
+    def test_short_residue_fails(self):
+        code, values = self.measure((5e-9, 2.5e-9), (0.45, -0.43), (0.45, -0.45))
+        self.assertNotEqual(code, 0)
+        self.assertAlmostEqual(values["residue_v"][1], -0.43, delta=1e-4)
+
+    def test_held_record_not_held_fails(self):
+        code, values = self.measure((5e-9, 2.5e-9), (0.45, -0.45), (0.45, -0.45), extra=0)
+        self.assertNotEqual(code, 0)
+        self.assertEqual(values, {})
 
     def test_frames_kept_in_order(self):
-        _, values = self.measure((2.5e-9, 5e-9), (-0.414, 0.414), (-0.43, 0.43))
+        _, values = self.measure((2.5e-9, 5e-9), (-0.45, 0.45), (-0.43, 0.43))
         self.assertAlmostEqual(values["ts_ns"][0], expected_time(2.5e-9) * 1e9, delta=0.1)
         self.assertAlmostEqual(values["ts_ns"][1], expected_time(5e-9) * 1e9, delta=0.1)
 
@@ -87,25 +108,25 @@ class Settling(unittest.TestCase):
         self.assertAlmostEqual(values["radix"][0], 1.8, delta=1e-3)
 
     def test_no_radix_from_one_polarity(self):
-        _, values = self.measure((2e-9, 2e-9), (0.414, 0.414), (0.43, 0.43))
+        _, values = self.measure((2e-9, 2e-9), (0.45, 0.45), (0.43, 0.43))
         self.assertNotIn("radix", values)
 
     def test_without_stage_one_window_fails(self):
-        table = record((5e-9, 5e-9), (0.414, -0.414), (0.43, -0.43))[1]
+        table = record((5e-9, 5e-9), (0.45, -0.45), (0.43, -0.43))[1]
         table[:, 3] = 0
         with tempfile.TemporaryDirectory() as folder:
-            code, values = run(write(folder, table))
+            code, values = run(write(folder, table), write(folder, table, "settle_held.txt"))
         self.assertNotEqual(code, 0)
         self.assertEqual(values, {})
 
     def test_missing_record_fails(self):
         with tempfile.TemporaryDirectory() as folder:
-            code, values = run(os.path.join(folder, "settle.txt"))
+            code, values = run(os.path.join(folder, "settle.txt"), os.path.join(folder, "settle_held.txt"))
         self.assertNotEqual(code, 0)
         self.assertEqual(values, {})
 
     def test_garbled_record_fails(self):
-        code, values = run(os.path.join(CASES, "settle_garbled.txt"))
+        code, values = run(os.path.join(CASES, "settle_garbled.txt"), os.path.join(CASES, "settle_garbled.txt"))
         self.assertNotEqual(code, 0)
         self.assertEqual(values, {})
 
