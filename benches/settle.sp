@@ -94,11 +94,11 @@ XCMP2N out2p out2n vrn vrp vrp vrn vcmr rst2 lat2 c2n c2nb vb vdd 0 babra_cmp
 .control
 set wr_vecnames
 set wr_singlescale
-save ph1 ph2 tg1 out1p out1n out2p out2n
+save ph1 ph2 tg1 out1p out1n out2p out2n xs1.xap.f1 xs1.xap.f2 xs1.xan.f1 xs1.xan.f2
 tran 50p 690n 0 0.2n
 let residue = v(out1p) - v(out1n)
 let held = v(out2p) - v(out2n)
-wrdata settle.txt v(ph1) v(ph2) v(tg1) residue held
+wrdata settle.txt v(ph1) v(ph2) v(tg1) residue held v(xs1.xap.f1) v(xs1.xap.f2) v(xs1.xan.f1) v(xs1.xan.f2)
 rusage time totiter traniter accept
 
 * FINAL VALUES

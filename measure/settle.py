@@ -11,6 +11,8 @@ HALF_REFERENCE = 0.2
 ACCURACY = 1e-3
 LEVEL = 0.44              # least residue the bench must exercise, differential
 EXTRA_HALF_CYCLES = 2     # the held record amplifies this much longer
+RECOVERED = 0.01          # F1 and F2 back within this of their level at the phase end, V
+FOLDS = ("v(xs1.xap.f1)", "v(xs1.xap.f2)", "v(xs1.xan.f1)", "v(xs1.xan.f2)")
 
 
 def edges(times, values, threshold):
@@ -61,6 +63,19 @@ def frames(table):
     return found
 
 
+def recovery_time(table, start, end):
+    """Time from start until every folding node stays within RECOVERED of its level at end."""
+    times = table["time"]
+    inside = (times > start) & (times < end)
+    latest = start
+    for name in FOLDS:
+        error = numpy.abs(table[name][inside] - wave.at(times, table[name], end))
+        outside = numpy.nonzero(error > RECOVERED)[0]
+        if len(outside):
+            latest = max(latest, times[inside][outside[-1]])
+    return latest - start
+
+
 def load(path):
     table = wave.read(path)
     missing = {"time", "v(ph1)", "v(ph2)", "v(tg1)", "residue", "held"} - set(table)
@@ -95,6 +110,8 @@ def main(path, held_paths):
             final = final_value(held_tables, end)
             residue = wave.at(table["time"], table["residue"], end)
             results.append((start, held, final, residue, settling_time(table["time"], table["residue"], start, end, final)))
+        recoveries = [recovery_time(table, start, end) for start, end, _ in frames(table)] \
+            if all(name in table for name in FOLDS) else []
     except wave.WaveError as error:
         wave.fail(str(error))
 
@@ -105,6 +122,10 @@ def main(path, held_paths):
         print(f"ts_ns = {time * 1e9:.2f}")
         print(f"residue_v = {final:.4f}")
         short = short or abs(final) < LEVEL
+    for (start, *_), time in zip(results, recoveries):
+        print(f"F1 and F2 of stage 1 within {RECOVERED * 1e3:.0f} mV of their level {time * 1e9:.1f} ns "
+              f"after the start at {start * 1e9:.1f} ns")
+        print(f"recovery_ns = {time * 1e9:.2f}")
 
     # The deck subtracts h for a positive X1 and adds it for a negative one.
     positive = [result for result in results if result[1] > 0]

@@ -42,10 +42,20 @@ def expected_time(tau):
     return tau * math.log(1e3)
 
 
+def with_folds(table, cutoff):
+    """The folding nodes at 0.2 V, pulled to 0 V for cutoff after each amplify start."""
+    times = table[:, 0]
+    fold = numpy.full_like(times, 0.2)
+    for start in (251.1e-9, 626.1e-9):
+        fold[(times >= start) & (times < start + cutoff)] = 0.0
+    return numpy.column_stack([table] + [fold] * 4)
+
+
 def write(folder, table, name="settle.txt"):
     path = os.path.join(folder, name)
     with open(path, "w") as stream:
-        stream.write(" time v(ph1) v(ph2) v(tg1) residue held\n")
+        folds = " v(xs1.xap.f1) v(xs1.xap.f2) v(xs1.xan.f1) v(xs1.xan.f2)" if table.shape[1] > 6 else ""
+        stream.write(" time v(ph1) v(ph2) v(tg1) residue held" + folds + "\n")
         for row in table:
             stream.write(" ".join(f"{value:.12e}" for value in row) + "\n")
     return path
@@ -95,6 +105,15 @@ class Settling(unittest.TestCase):
         code, values = self.measure((5e-9, 2.5e-9), (0.45, -0.45), (0.45, -0.45), extra=0)
         self.assertNotEqual(code, 0)
         self.assertEqual(values, {})
+
+    def test_recovery_of_the_folding_nodes(self):
+        table = with_folds(record((5e-9, 2.5e-9), (0.45, -0.45), (0.45, -0.45))[1], 12e-9)
+        with tempfile.TemporaryDirectory() as folder:
+            code, values = run(write(folder, table),
+                               write(folder, record((5e-9, 2.5e-9), (0.45, -0.45), (0.45, -0.45), 2)[1], "settle_held.txt"))
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(values["recovery_ns"][0], 12, delta=0.05)
+        self.assertAlmostEqual(values["recovery_ns"][1], 12, delta=0.05)
 
     def test_frames_kept_in_order(self):
         _, values = self.measure((2.5e-9, 5e-9), (-0.45, 0.45), (-0.43, 0.43))
