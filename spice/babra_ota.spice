@@ -4,7 +4,7 @@
 XMBN NB VB VDD VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 2 VB units
 XMSR NB NB VSS VSS sg13_lv_nmos w=3.45u l=2u ng=1 as=1.17p ad=1.17p ps=7.58u pd=7.58u $ sink replica
 XMBC NC VB VDD VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 2 VB units
-XMCR NC NC RC VSS sg13_lv_nmos w=0.4u l=1u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ cascode replica at high density
+XMCR NC NC RC VSS sg13_lv_nmos w=0.45u l=1u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u $ cascode replica at high density
 * The drop across XRC scales with the bias current, which the constant-gm bias sets by rppd, so F1 follows
 * the sinks' saturation voltage over the corners.
 XRC RC VSS VSS rppd w=0.5u l=4u b=0
@@ -19,8 +19,8 @@ XM1 F1 INN TAIL VDD sg13_lv_pmos w=160u l=0.4u ng=32 as=25.6p ad=24.8p ps=171.2u
 XM2 F2 INP TAIL VDD sg13_lv_pmos w=160u l=0.4u ng=32 as=25.6p ad=24.8p ps=171.2u pd=169.6u
 XM3 F1 NB VSS VSS sg13_lv_nmos w=44u l=2u ng=8 as=7.92p ad=7.48p ps=54.52u pd=50.16u $ 23 replica units, 0.3 of a pair side in the cascode
 XM4 F2 NB VSS VSS sg13_lv_nmos w=44u l=2u ng=8 as=7.92p ad=7.48p ps=54.52u pd=50.16u
-XM14 D1 NC F1 VSS sg13_lv_nmos w=12u l=0.3u ng=2 as=4.08p ad=2.28p ps=25.4u pd=12.76u
-XM15 X NC F2 VSS sg13_lv_nmos w=12u l=0.3u ng=2 as=4.08p ad=2.28p ps=25.4u pd=12.76u
+XM14 D1 NC F1 VSS sg13_lv_nmos w=24u l=0.3u ng=4 as=5.1p ad=4.08p ps=34u pd=27.2u
+XM15 X NC F2 VSS sg13_lv_nmos w=24u l=0.3u ng=4 as=5.1p ad=4.08p ps=34u pd=27.2u
 XM16 D1 D1 VDD VDD sg13_lv_pmos w=24u l=0.5u ng=4 as=4.68p ad=4.08p ps=31.56u pd=28.72u
 XM17 X D1 VDD VDD sg13_lv_pmos w=24u l=0.5u ng=4 as=4.68p ad=4.08p ps=31.56u pd=28.72u
 
@@ -33,5 +33,5 @@ XRB NB NG VSS rppd w=0.5u l=800u b=0 $ about 400 kohm
 
 * COMPENSATION
 * Cascode compensation into F2 keeps the second pole clear of the common-mode loop.
-XCC F2 OUT cap_cmim w=29.6u l=29.6u $ 1.3 pF
+XCC F2 OUT cap_cmim w=30.2u l=30.2u $ 1.35 pF, for 60 deg in the common-mode loop at tt_1v00_27
 .ends babra_ota

@@ -38,12 +38,13 @@ Fix
 - The pair's bulk moved from TAIL to VDD. That raises TAIL by 60 to 100 mV,
   which the pair needs above F1 at ff_1v10_85.
 - XM7 grew to 64 um, which lifts X and gives XM15 its margin.
+- The cascodes are 24 um, for a faster F2 under the cascode compensation.
 
 The window for F1 is narrow. The sinks need about 0.21 V at ss_0v95_m20, while
 the pair leaves about 0.39 V at ff_1v10_85, and the drop across XRC moves by
 the same ratio as the bias current (0.67 to 1.48 of typical). With 2 VB units
-in XMCR and XRC at 4 um, F1 sits at 0.20 V at ss and 0.38 V at ff, which
-leaves the sinks 50 mV at ss and the pair 8 mV at ff.
+in XMCR (0.45 um) and XRC at 4 um, the sinks keep 54 mV at ss and the pair
+4 mV at ff. Most of the level comes from XMCR, whose density sets it.
 
 NC and NB are each the gate of a small diode, at about 20 kohm and 10 kohm.
 The cascodes cut off during a large step and pull NC through their gate
