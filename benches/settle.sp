@@ -8,8 +8,9 @@ Stage-1 residue settling with stage 2 and the comparators as its load
 .param vdd=1.0
 .param half=62.5n edge=0.2n
 .param vcm={0.8*vdd-0.3}
-* Stage-1 input of each frame, so that the residue passes +0.44 V and then -0.44 V at every corner
-.param vin=0.48
+* Stage-1 input of each frame, so that the residue passes +0.44 V and then -0.44 V at every corner. The held
+* input X1 comes out 5 % short of it at tt_1v00_27 and 14 % short at ff_1v10_85, so it grows above 1 V.
+.param vin={0.48+0.5*max(vdd-1,0)}
 * Half cycles by which stage 1 amplifies longer in each frame, 2 in the records of the final values
 .param holda=0 holdb=0
 * Start of h0 in the two frames, each after at least two half cycles of reset
