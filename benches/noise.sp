@@ -104,6 +104,13 @@ Rdc18 bat6 xsmp.sumn 1meg noisy=0
 .nodeset v(a2p)={0.1+(t2g+capa)*(vres-0.1)} v(a2n)={0.1+(t2g+capa)*(vres-0.1)}
 .nodeset v(xstg1.gp)=0.1 v(xstg1.gn)=0.1 v(xstg2.gp)=0.1 v(xstg2.gn)=0.1 v(xsmp.sump)=0.1 v(xsmp.sumn)=0.1
 .nodeset v(xsmp.xp)={0.25+vres/2} v(xsmp.xn)={0.25+vres/2}
+* MDAC opamps: bias and folding nodes at their levels at rest, without which residue2 falls back to a
+* transient operating point
+.nodeset v(xstg1.xap.nb)=0.4 v(xstg1.xan.nb)=0.4 v(xstg2.xap.nb)=0.4 v(xstg2.xan.nb)=0.4
+.nodeset v(xstg1.xap.nc)=0.65 v(xstg1.xan.nc)=0.65 v(xstg2.xap.nc)=0.65 v(xstg2.xan.nc)=0.65
+.nodeset v(xstg1.xap.f1)=0.27 v(xstg1.xan.f1)=0.27 v(xstg2.xap.f1)=0.27 v(xstg2.xan.f1)=0.27
+.nodeset v(xstg1.xap.f2)=0.27 v(xstg1.xan.f2)=0.27 v(xstg2.xap.f2)=0.27 v(xstg2.xan.f2)=0.27
+.nodeset v(xstg1.xap.tail)={vdd-0.41} v(xstg1.xan.tail)={vdd-0.41} v(xstg2.xap.tail)={vdd-0.41} v(xstg2.xan.tail)={vdd-0.41}
 * SMP amplifier outputs: X0 in track, and in reset a start level between the clamped X0 and XP
 .nodeset v(xsmp.ampp)={0.1+(1-srst)*(vres-0.1)+srst*0.86*(vdd-0.1)}
 .nodeset v(xsmp.ampn)={0.1+(1-srst)*(vres-0.1)+srst*0.86*(vdd-0.1)}
@@ -114,7 +121,7 @@ Rdc18 bat6 xsmp.sumn 1meg noisy=0
 * instant. Charge conservation through the next amplify phase weighs the island's summing node by 1, its
 * output by (CM1 - CM2)/Cs and its offset-storage node G by -(B (1 + Cg/Coff) + Cg)/Cs, where B is the
 * summing-node capacitance in that phase. In the capture, Cin stands for Cs and CM2 is cut off.
-.param cu=40.6f coff=0.987p cg=0.155p cp=0.05p $ unit, Coff, opamp input with wire, summing-node wiring
+.param cu=40.6f coff=2.95p cg=0.25p cp=0.05p $ unit, Coff, opamp input with wire, summing-node wiring
 .param wo={22/40} wg={((80*cu+cp)*(1+cg/coff)+cg)/(40*cu)}
 .param wocap=1 wgcap={((62*cu+cp)*(1+cg/coff)+cg)/(31*cu)}
 * The SMP keeps C1 (XP - SUM) + C2 (XP - L2) when its reset opens, and its output then moves by twice
