@@ -38,12 +38,14 @@ Status
 ------
 
 We keep 1.35 pF and 24 um cascodes: 61.0 deg at tt_1v00_27 and 48.4 ns at
-ss_0v95_m20. The stab bench reads 67.8 deg at ss_0v95_m20 (commit 5ccb739)
-but 57.4 deg at ff_1v10_85 (commit cc1d478, same netlists), in the common-mode
-amplify loops at 92 MHz, so the
-stability row misses at ff. The first cut had 64.2 deg there with 1.03 pF,
-against a pair of half the width and sinks of half the length. The 45 ns aim at ss is not met, and the noise budget's 1.6 pF is
-not reached, so the opamp noise stays about 9 % above the budget's formula.
-During the largest step the cascodes cut off and F1 and F2 come back within
-10 mV of their rest level only about 30 ns after the amplify half cycle
-starts, against 15 ns asked for.
+ss_0v95_m20. The stab bench reads 67.8 deg at ss_0v95_m20 (commit 5ccb739) but
+57.4 deg at ff_1v10_85 (commit cc1d478, same netlists), in the common-mode
+amplify loops at 92 MHz, so the stability row misses at ff. The first cut had
+64.2 deg there with 1.03 pF, against a pair of half the width and sinks of
+half the length. The 45 ns aim at ss is not met, and the noise budget's 1.6 pF
+is not reached, so the opamp noise stays about 9 % above the budget's formula.
+
+During the largest step the cascodes cut off, and F1 and F2 come back within
+10 mV of their rest level 22 ns after the amplify half cycle starts at
+tt_1v00_27, 31 ns at ss_0v95_m20 and 15 ns at ff_1v10_85 (settle bench),
+against 15 ns asked for. The residue does not ring afterwards.
