@@ -10,37 +10,46 @@ and opamp parts of each event, and fails while any probe has not converged.
 What failed
 -----------
 
-No probe that holds a reset island converges by 100 GHz. At tt_1v00_27
-(signoff sim noise on commit 5ccb739) the last decade to 100 GHz added:
+No probe that holds a reset island converges by 100 GHz. The first full run
+(signoff sim noise at tt_1v00_27 on commit 35fee04) reads 624 uV with every
+probe integrated to 100 GHz, and the last decade still added:
 
 =====================  ===================
 Probe                  last decade share
 =====================  ===================
-capture capall         12.4 %
-capture capisland      19.1 %
-hold holdall           4.1 %
-hold holdisland        19.1 %
+capture capall         11.0 %
+capture capisland      17.2 %
+hold holdall           3.8 %
+hold holdisland        18.9 %
 hold smpisland         5.5 %
-residue1 resall        3.7 %
-residue1 resisland     31.5 %
+residue1 resall        3.2 %
+residue1 resisland     30.3 %
+residue2 holdall       1.7 %
+residue2 holdisland    19.0 %
 =====================  ===================
 
-The same run then stopped in residue2, where the operating point fell back
-to a transient and left the sampler outputs at 0.398 V. The bench now sets
-the bias and folding nodes of the four MDAC opamps as a start.
+An earlier run on commit 5ccb739 stopped in residue2, where the operating
+point fell back to a transient and left the sampler outputs at 0.398 V. The
+bench now sets the bias and folding nodes of the four MDAC opamps as a start.
 
-Each event's share at tt_1v00_27 from that run, integrated to 100 GHz, input
-referred (the later residues were not reached):
+Each event's share, integrated to 100 GHz and input referred (signoff sim
+noise on commit 35fee04):
 
-==========  =========  ===========  ============
-Event       Share      kT/C part    opamp part
-==========  =========  ===========  ============
-capture     273 uV     208 uV       177 uV
-hold        402 uV     171 uV       364 uV
-residue1    337 uV     105 uV       320 uV
-==========  =========  ===========  ============
+========  ==========================  ===========================
+Event     tt_1v00_27 (all, kT/C, op)  ss_0v95_m20 (all, kT/C, op)
+========  ==========================  ===========================
+capture   269, 204, 175 uV            249, 181, 171 uV
+hold      398, 165, 362 uV            336, 148, 301 uV
+residue1  333, 101, 317 uV            302, 93, 288 uV
+later     219, 65, 209 uV             198, 60, 189 uV
+total     624, 289, 553 uV            553, 258, 488 uV
+========  ==========================  ===========================
 
-The runs at ss_0v95_m20 and ff_1v10_85 did not fit in this round.
+At ff_1v10_85 on the same commit the total reads 714 uV (kT/C 326 uV, opamps
+635 uV), with capture 301 uV, hold 470 uV, residue1 372 uV and the later
+residues 246 uV, and the island probes again add 19 to 31 % in their last
+decade. These figures include the part that has not converged, so they are
+upper readings of the model rather than the noise of the circuit.
 
 Cause
 -----

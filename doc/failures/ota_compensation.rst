@@ -12,17 +12,17 @@ common-mode amplify loops fell to 53.8 deg at tt_1v00_27.
 Every run below is ``signoff sim`` on the working tree after the commit named,
 with only the parts in the first two columns changed.
 
-======  ========  =======================  ==================  ==========
-Cc      Cascode   settle at ss_0v95_m20    stab at tt_1v00_27  after
-======  ========  =======================  ==================  ==========
-1.6 pF  12 um     60.5 ns (NC on 150 fF)   64.8 deg            330e15d
-1.3 pF  12 um     53.9 ns (NC on 2 pF)     not run             330e15d
-1.3 pF  12 um     48.8 ns                  53.8 deg            93d4c44
-1.45 pF 12 um     56.8 ns                  59.1 deg            f2e8edc
-1.55 pF 12 um     not run                  62.5 deg            f2e8edc
-1.3 pF  24 um     46.5 ns                  59.6 deg            f2e8edc
-1.35 pF 24 um     48.4 ns                  61.0 deg            5ccb739
-======  ========  =======================  ==================  ==========
+=======  =======  ======================  ==================  =======
+Cc       Cascode  settle at ss_0v95_m20   stab at tt_1v00_27  after
+=======  =======  ======================  ==================  =======
+1.6 pF   12 um    60.5 ns (NC on 150 fF)  64.8 deg            330e15d
+1.3 pF   12 um    53.9 ns (NC on 2 pF)    not run             330e15d
+1.3 pF   12 um    48.8 ns                 53.8 deg            93d4c44
+1.45 pF  12 um    56.8 ns                 59.1 deg            f2e8edc
+1.55 pF  12 um    not run                 62.5 deg            f2e8edc
+1.3 pF   24 um    46.5 ns                 59.6 deg            f2e8edc
+1.35 pF  24 um    48.4 ns                 61.0 deg            5ccb739
+=======  =======  ======================  ==================  =======
 
 Cause
 -----
