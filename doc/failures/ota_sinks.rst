@@ -55,7 +55,7 @@ NC, and twice the branch current, the same step settles in about 49 ns.
 
 The saturation margins at rest are printed by the stab bench for each
 setting. The thermal excess factor of the opamp, from the device noise
-currents at the operating point (pair, sinks and mirror), is about 1.7 at
-every corner: the sinks add 0.4 to 0.45 and the mirror 0.2 to 0.27. The
+currents at the operating point (pair, sinks and mirror, in the deck kept
+outside the project), is about 1.7 at every corner: the sinks add 0.4 to 0.45 and the mirror 0.2 to 0.27. The
 headroom at 0.95 V does not allow longer sinks, so an excess factor of 1.5 is
 not reached.
