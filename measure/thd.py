@@ -8,6 +8,10 @@ import spicewave as wave
 FRAMES = 20
 FRAME = 1e-6
 HARMONICS = range(2, 10)
+LEAD = 1e-9                      # X1 is read this long before CAPA falls, ahead of the stage-1 sampling edge
+MIN_HOLD, MAX_HOLD = 55e-9, 70e-9
+GAIN = (0.9, 1.1)
+AMPLITUDE = 0.39                 # V, least differential amplitude of X1 that the figure counts for
 
 
 def falling_edges(times, values):
@@ -44,32 +48,50 @@ def last_frames(edges, count):
 
 def figures(path):
     record = wave.read(path)
-    needed = ["time", "v(outp)", "v(outn)", "v(cinc)", "v(srst)"]
+    needed = ["time", "v(x0p)", "v(x0n)", "v(a2p)", "v(a2n)", "v(cinc)", "v(capa)"]
     if missing := [name for name in needed if name not in record]:
         raise wave.WaveError(f"{path}: no vector {', '.join(missing)}")
     times = record["time"]
-    differential = record["v(outp)"] - record["v(outn)"]
-    common = (record["v(outp)"] + record["v(outn)"]) / 2
+    sampler = record["v(x0p)"] - record["v(x0n)"]
+    sampler_common = (record["v(x0p)"] + record["v(x0n)"]) / 2
+    held = record["v(a2p)"] - record["v(a2n)"]
+    held_common = (record["v(a2p)"] + record["v(a2n)"]) / 2
 
+    # Captures and ends of h1
     captures = last_frames(falling_edges(times, record["v(cinc)"]), FRAMES)
-    held = numpy.array([wave.at(times, differential, instant) for instant in captures])
-    total, second, third = distortion(held)
+    ends = last_frames(falling_edges(times, record["v(capa)"]), FRAMES) - LEAD
+    delays = ends - captures
+    if delays.min() < MIN_HOLD or delays.max() > MAX_HOLD:
+        raise wave.WaveError("the end of h1 does not follow each capture by one half cycle")
 
-    # End of h1 in the same frames
-    releases = last_frames(falling_edges(times, record["v(srst)"]), FRAMES)
-    h1_differential = numpy.array([wave.at(times, differential, instant) for instant in releases])
-    h1_common = numpy.array([wave.at(times, common, instant) for instant in releases])
-    track_common = numpy.array([wave.at(times, common, instant) for instant in captures])
+    def samples(values, instants):
+        return numpy.array([wave.at(times, values, instant) for instant in instants])
 
+    x1 = samples(held, ends)
+    x0 = samples(sampler, captures)
+    total, second, third = distortion(x1)
+    spectrum_x1, spectrum_x0 = numpy.fft.rfft(x1), numpy.fft.rfft(x0)
+    amplitude = numpy.abs(spectrum_x1[1]) * 2 / FRAMES
+    gain = (spectrum_x1[1] / spectrum_x0[1]).real
+    if not GAIN[0] < gain < GAIN[1]:
+        raise wave.WaveError(f"the held sample is {gain:.3f} times the captured one")
+    if amplitude < AMPLITUDE:
+        raise wave.WaveError(f"the held sample reaches {amplitude:.4f} V, below {AMPLITUDE} V")
+
+    h1_differential = samples(sampler, ends)
+    h1_common = samples(sampler_common, ends)
     return {
         "thd_db": total,
         "smp_hd2_db": second,
         "smp_hd3_db": third,
-        "smp_amplitude_v": numpy.abs(numpy.fft.rfft(held))[1] * 2 / FRAMES,
+        "x1_amplitude_v": amplitude,
+        "x1_gain": gain,
+        "x1_cm": samples(held_common, ends).mean(),
+        "x1_offset_mv": x1.mean() * 1e3,
         "smp_h1_dm_mv": numpy.abs(h1_differential).max() * 1e3,
         "smp_h1_cm": h1_common.max(),
         "smp_reset_cm": h1_common.mean(),
-        "smp_track_cm": track_common.mean(),
+        "smp_track_cm": samples(sampler_common, captures).mean(),
     }
 
 

@@ -32,6 +32,17 @@ XAN SUMN VCMR AMPN RSTI VB VBO VDD VSS babra_smp_amp
 XMPCA XP RSTIB XN VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 16 um, ties the two reset levels against the input currents
 XMPCB XP RSTIB XN VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
+* CLAMPS
+* Each output falls to VCMR at a limited rate (40 uA into about 1.5 pF, about 20 ns for the largest step),
+* so that the stage-2 capture loop follows it. A hard clamp stepped X0 by up to 0.7 V in 1 ns, drove the
+* stage-2 summing nodes below ground and lost signal charge through their junctions.
+XMCB1 VBC VB VDD VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 5 uA
+XMCB2 VBC VBC VCMR VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMCP OUTP RSTI CP VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMLP CP VBC VCMR VSS sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 8 diode units
+XMCN OUTN RSTI CN VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMLN CN VBC VCMR VSS sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
 * WIRE LOADS
 XCW1 OUTP VSS cparasitic c=10f
 XCW2 OUTN VSS cparasitic c=10f
@@ -93,22 +104,13 @@ XMS2 L2 TRK SUM VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 XMR2 L2 RSTIB XP VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ C2 takes XP, not VDD, which halves the pull of the reset drop
 XMR0 SUM RSTI VCMR VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long, for little leakage in track
 
-* BOOTSTRAPPED PULL-UP
-XCB TOP BOT cap_cmim w=18u l=18u $ 0.5 pF, well above the gate and junctions it drives
-XMT TOP TRKB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ recharges XCB within the track time
-XMTX TOP RSTIB XP VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ carries only the gate charge
-XMB BOT TRK VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small, the bootstrap moves only gate charge
-XMG BOT RSTI GATE VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMH GATE TRKB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMP XP GATE VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ under 1 kohm, about 30 mV of drop in reset
-* A plain pull-up as strong as the bootstrapped one carries the reset that RSTN holds, before XCB has any
-* charge. With 1 um the first word after a long reset came out 1.6 % low.
+* PULL-UP
+* Wide, because the long reset under RSTN must leave the same level shift as the short one. With 1 um the
+* first word after a long reset came out 1.6 % low.
 XMQA XP RSTIB VDD VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 24 um in three fingers, about 150 ohm
 XMQB XP RSTIB VDD VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMQC XP RSTIB VDD VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
-* CLAMP
-XMC OUT RSTI VCMR VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ about 200 ohm, settles 1.3 pF in a few ns
 .ends babra_smp_net
 
 .subckt babra_smp_bias VB VBO VDD VSS

@@ -2,6 +2,7 @@ import math
 import os
 import subprocess
 import sys
+import tempfile
 import unittest
 
 import numpy
@@ -68,35 +69,86 @@ class Edges(unittest.TestCase):
             thd.last_frames(edges, 20)
 
 
+def record(path, frames=22, sign=1, amplitude=0.4, offset=2e-3, swap_capa=False, garble=False):
+    """A wrdata file of whole frames: X0 tracks the sample until CINC falls, X1 holds it through h1.
+
+    The first two frames carry large values that must be left out, and the largest h1 level of the
+    sampler sits in frame 5."""
+    rows = []
+    for frame in range(frames):
+        start = 1.255e-6 + frame * 1e-6
+        angle = 2 * math.pi * (frame - 2) / 20 + 0.7
+        value = amplitude * math.sin(angle) + 0.38e-3 * math.sin(2 * angle) + 0.12e-3 * math.cos(3 * angle)
+        if frame < 2:
+            value = 0.7
+        dm = 1.5e-3 if frame == 5 else 0.2e-3
+        cm = 0.12 if frame == 9 else 0.1
+        for moment, cinc, capa, x0, x0cm, x1 in (
+                (0.0, 1, 0, value, 0.51, 0.0),
+                (60.5e-9, 1, 0, value, 0.51, 0.0),
+                (60.7e-9, 0, 0, value, 0.51, 0.0),
+                (61.0e-9, 0, 0, value, 0.51, 0.0),
+                (61.2e-9, 0, 1, value, 0.51, 0.0),
+                (70.0e-9, 0, 1, dm, cm, sign * value + offset),
+                (123.4e-9, 0, 1, dm, cm, sign * value + offset),
+                (123.6e-9, 0, 0, dm, cm, sign * value + offset),
+                (130.0e-9, 1, 0, 0.0, 0.3, 0.0)):
+            if swap_capa:
+                capa = 1 - capa
+            rows.append([start + moment, x0cm + x0 / 2, x0cm - x0 / 2, 0.3 + x1 / 2, 0.3 - x1 / 2, cinc, capa])
+    with open(path, "w") as stream:
+        print(" time v(x0p) v(x0n) v(a2p) v(a2n) v(cinc) v(capa)", file=stream)
+        for number, row in enumerate(rows):
+            text = " ".join(f"{value:.10e}" for value in row)
+            if garble and number == len(rows) // 2:
+                text = text[:40] + "x" + text[41:]
+            print(text, file=stream)
+
+
 class Script(unittest.TestCase):
-    # Both files hold 22 frames. The first two frames carry large values that must be left out, and the
-    # largest h1 level sits early in one file and late in the other.
-    def check(self, name):
-        code, values = run(os.path.join(CASES, name))
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def case(self, **options):
+        path = os.path.join(self.folder.name, "thd.txt")
+        record(path, **options)
+        return run(path)
+
+    def test_known_answer(self):
+        code, values = self.case()
         self.assertEqual(code, 0)
-        self.assertAlmostEqual(values["thd_db"], 10 * math.log10((0.38e-3 ** 2 + 0.12e-3 ** 2) / 0.38 ** 2), places=3)
-        self.assertAlmostEqual(values["smp_hd2_db"], -60.0, places=3)
-        self.assertAlmostEqual(values["smp_hd3_db"], 20 * math.log10(0.12e-3 / 0.38), places=3)
-        self.assertAlmostEqual(values["smp_amplitude_v"], 0.38, places=5)
+        self.assertAlmostEqual(values["thd_db"], 10 * math.log10((0.38e-3 ** 2 + 0.12e-3 ** 2) / 0.4 ** 2), places=3)
+        self.assertAlmostEqual(values["smp_hd2_db"], 20 * math.log10(0.38e-3 / 0.4), places=3)
+        self.assertAlmostEqual(values["smp_hd3_db"], 20 * math.log10(0.12e-3 / 0.4), places=3)
+        self.assertAlmostEqual(values["x1_amplitude_v"], 0.4, places=5)
+        self.assertAlmostEqual(values["x1_gain"], 1.0, places=5)
+        self.assertAlmostEqual(values["x1_cm"], 0.3, places=5)
+        self.assertAlmostEqual(values["x1_offset_mv"], 2.0, places=4)
         self.assertAlmostEqual(values["smp_h1_dm_mv"], 1.5, places=4)
         self.assertAlmostEqual(values["smp_h1_cm"], 0.12, places=5)
-        self.assertAlmostEqual(values["smp_track_cm"], 0.5095, places=5)
+        self.assertAlmostEqual(values["smp_track_cm"], 0.51, places=5)
         self.assertAlmostEqual(values["smp_reset_cm"], 0.101, places=5)
 
-    def test_worst_early(self):
-        self.check("thd_early.txt")
+    def test_small_amplitude_fails(self):
+        self.assertNotEqual(self.case(amplitude=0.385)[0], 0)
 
-    def test_worst_late(self):
-        self.check("thd_late.txt")
+    def test_inverted_hold_fails(self):
+        self.assertNotEqual(self.case(sign=-1)[0], 0)
+
+    def test_swapped_edge_fails(self):
+        self.assertNotEqual(self.case(swap_capa=True)[0], 0)
 
     def test_short_record_fails(self):
-        self.assertNotEqual(run(os.path.join(CASES, "thd_short.txt"))[0], 0)
+        self.assertNotEqual(self.case(frames=15)[0], 0)
 
     def test_garbled_fails(self):
-        self.assertNotEqual(run(os.path.join(CASES, "thd_garbled.txt"))[0], 0)
+        self.assertNotEqual(self.case(garble=True)[0], 0)
 
     def test_missing_vector_fails(self):
-        self.assertNotEqual(run(os.path.join(CASES, "thd_nocinc.txt"))[0], 0)
+        self.assertNotEqual(run(os.path.join(CASES, "thd_nocapa.txt"))[0], 0)
 
     def test_missing_file_fails(self):
         self.assertNotEqual(run(os.path.join(CASES, "thd_absent.txt"))[0], 0)
