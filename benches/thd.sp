@@ -8,7 +8,7 @@ SMP THD at 50 kHz, 0.8 Vpp, on the held sample X1 of stage 2 with stage 1 and th
 .include thd_controls.spice
 
 * SUPPLY AND REFERENCES
-Vdd vdd 0 {vdd}
+Vdd vdd 0 pwl(0 0 100n {vdd})
 Vrp vrp_src 0 0.2
 Vrn vrn_src 0 0
 Vcmr vcmr_src 0 0.1
@@ -24,7 +24,7 @@ Rsn sn vinn 100
 
 * CONTROLS
 * Sequencer timing from thd_controls.spice, through kit buffers as its cells drive them. RSTN is low for
-* the first six half cycles, then the sampler tracks for h2 to h15 and 21 frames follow.
+* 2 us after the supply ramp, then the sampler tracks for h2 to h15 and 21 frames follow.
 Xbsrst srst srst_src vdd 0 sg13g2_buf_2
 Xbcinc cinc cinc_src vdd 0 sg13g2_buf_2
 Xbcapa capa capa_src vdd 0 sg13g2_buf_2
@@ -55,7 +55,7 @@ Xa2l t2l w2 decisionb vdd 0 sg13g2_and2_1
 
 * CONVERTER
 * the sampler on a supply of its own for its current
-Vdds vdds 0 {vdd}
+Vdds vdds 0 pwl(0 0 100n {vdd})
 Xbias vb vdd 0 babra_bias
 Xsmp vinp vinn x0p x0n srst vcmr vb vdds 0 babra_smp
 Xstg2 a1p a1n x0p x0n a2p a2n vrp vrn vcmr a2rst t2g t2h t2l capa cinc vb vdd 0 babra_mdac2
@@ -103,20 +103,20 @@ set wr_vecnames
 set wr_singlescale
 save v(x0p) v(x0n) v(a2p) v(a2n) v(a1p) v(a1n) v(cinc) v(capa) i(vdds) i(vdd)
 + v(xstg2.xnet.sump) v(xstg2.xnet.sumn) v(xstg2.xnet.cip) v(xstg2.xnet.cin)
-tran 2n 22.255u
+tran 2n 24.005u uic
 rusage time traniter tranpoints
 
 * supply currents over the 20 frames that are measured
-meas tran smp_idd avg i(vdds) from=2.255u to=22.255u
-meas tran all_idd avg i(vdd) from=2.255u to=22.255u
+meas tran smp_idd avg i(vdds) from=4.005u to=24.005u
+meas tran all_idd avg i(vdd) from=4.005u to=24.005u
 let smp_supply_ua = -1e6 * smp_idd
 let other_supply_ua = -1e6 * all_idd
 
 * lowest stage-2 summing and capture top-plate levels, in the same frames
-meas tran sump_min min v(xstg2.xnet.sump) from=2.255u to=22.255u
-meas tran sumn_min min v(xstg2.xnet.sumn) from=2.255u to=22.255u
-meas tran cip_min min v(xstg2.xnet.cip) from=2.255u to=22.255u
-meas tran cin_min min v(xstg2.xnet.cin) from=2.255u to=22.255u
+meas tran sump_min min v(xstg2.xnet.sump) from=4.005u to=24.005u
+meas tran sumn_min min v(xstg2.xnet.sumn) from=4.005u to=24.005u
+meas tran cip_min min v(xstg2.xnet.cip) from=4.005u to=24.005u
+meas tran cin_min min v(xstg2.xnet.cin) from=4.005u to=24.005u
 let summing_min_v = sump_min
 if sumn_min < summing_min_v
   let summing_min_v = sumn_min

@@ -2,7 +2,7 @@ import sys
 
 from radix_controls import GAP, GATE, HALF, SETTLE, START, levels, pwl
 
-RESET_HALVES = 6     # the operating point already holds the bias
+RESET_HALVES = 34    # 2 us after the supply ramp for the bias to start
 FRAMES = 21          # the first capture after reset is left out
 
 # Fixed levels come from sources. The decisions come from the comparators through a
