@@ -33,9 +33,9 @@ XMPCA XP RSTIB XN VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u
 XMPCB XP RSTIB XN VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * CLAMPS
-* Each output falls to VCMR at a limited rate (40 uA into about 1.5 pF, about 20 ns for the largest step),
-* so that the stage-2 capture loop follows it. A hard clamp stepped X0 by up to 0.7 V in 1 ns, drove the
-* stage-2 summing nodes below ground and lost signal charge through their junctions.
+* Each output is pulled to VCMR by a current source, so that X0 falls slowly enough for the stage-2 capture
+* loop to follow. A plain switch stepped X0 by 0.5 V in 0.6 ns, drove the stage-2 summing nodes below
+* ground, and their open switches then leaked signal charge.
 XMCB1 VBC VB VDD VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 5 uA
 XMCB2 VBC VBC VCMR VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMCP OUTP RSTI CP VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
