@@ -7,8 +7,8 @@ What failed
 The whole converter at ff_1v10_85 showed about -63 dB of third harmonic on the
 held sample X1, while the old thd bench, which read X0 with a resistor in place
 of stage 2, gave -79.3 dB. A copy of the new thd deck cut at 2.45 us (kept
-outside the project, commit d603ed6 with the old clamp) showed the sequence at
-the end of h0:
+outside the project, the deck of commit d603ed6 with the sampler before its
+clamp changed) showed the sequence at the end of h0:
 
 - CINC falls and the capture top plates open,
 - 0.5 ns later the capture switches close onto the stage-2 summing nodes,
@@ -32,7 +32,7 @@ Fix
 
 Each clamp is now a switch in series with an NMOS current source of 8 units
 mirrored from a 5 uA diode that sits on VCMR, so X0 falls at about 40 mV/ns and
-the capture loop follows. In the same cut deck with the new clamp the lowest
+the capture loop follows. In the same cut deck with the clamp of commit d603ed6 the lowest
 summing node is +0.02 V and the lowest top plate +0.016 V from the second frame
 on. X0 reaches 0.131 V (VCMR plus the XRS current through the source in
 triode) within 25 ns, so CMP0 still stores its offset on a settled level. The
