@@ -58,10 +58,15 @@ def figures(path):
     held_common = (record["v(a2p)"] + record["v(a2n)"]) / 2
 
     # Captures and ends of h1
-    captures = last_frames(falling_edges(times, record["v(cinc)"]), FRAMES)
+    # CINC also dips in the gap before h0, so each capture is the last fall at least MIN_HOLD before its end of h1
     ends = last_frames(falling_edges(times, record["v(capa)"]), FRAMES) - LEAD
+    falls = falling_edges(times, record["v(cinc)"])
+    chosen = numpy.searchsorted(falls, ends - MIN_HOLD) - 1
+    if chosen.min() < 0:
+        raise wave.WaveError("a frame has no capture before its end of h1")
+    captures = last_frames(falls[chosen], FRAMES)
     delays = ends - captures
-    if delays.min() < MIN_HOLD or delays.max() > MAX_HOLD:
+    if delays.max() > MAX_HOLD:
         raise wave.WaveError("the end of h1 does not follow each capture by one half cycle")
 
     def samples(values, instants):

@@ -71,6 +71,7 @@ class Edges(unittest.TestCase):
 
 def record(path, frames=22, sign=1, amplitude=0.4, offset=2e-3, swap_capa=False, garble=False):
     """A wrdata file of whole frames: X0 tracks the sample until CINC falls, X1 holds it through h1.
+    CINC also dips in the gap before h0, as the sequencer drives it.
 
     The first two frames carry large values that must be left out, and the largest h1 level of the
     sampler sits in frame 5."""
@@ -84,6 +85,9 @@ def record(path, frames=22, sign=1, amplitude=0.4, offset=2e-3, swap_capa=False,
         dm = 1.5e-3 if frame == 5 else 0.2e-3
         cm = 0.12 if frame == 9 else 0.1
         for moment, cinc, capa, x0, x0cm, x1 in (
+                (-1.6e-9, 1, 0, value, 0.51, 0.0),
+                (-1.4e-9, 0, 0, value, 0.51, 0.0),
+                (-0.2e-9, 0, 0, value, 0.51, 0.0),
                 (0.0, 1, 0, value, 0.51, 0.0),
                 (60.5e-9, 1, 0, value, 0.51, 0.0),
                 (60.7e-9, 0, 0, value, 0.51, 0.0),
