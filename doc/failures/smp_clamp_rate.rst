@@ -35,5 +35,9 @@ mirrored from a 5 uA diode that sits on VCMR, so X0 falls at about 40 mV/ns and
 the capture loop follows. In the same cut deck with the clamp of commit d603ed6 the lowest
 summing node is +0.02 V and the lowest top plate +0.016 V from the second frame
 on. X0 reaches 0.131 V (VCMR plus the XRS current through the source in
-triode) within 25 ns, so CMP0 still stores its offset on a settled level. The
-thd bench now reads X1, and its figures are in the THD row's runs.
+triode) within 25 ns, so CMP0 still stores its offset on a settled level.
+
+The thd bench on X1 at ff_1v10_85 (run smp_c1_ff, deck of commit d603ed6, post
+script of commit 0add893) gives thd_db = -75.0 dB with HD3 at -76.1 dB, an X1
+amplitude of 0.3912 V, and summing nodes no lower than -12 mV over the 20
+measured frames.
