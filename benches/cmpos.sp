@@ -88,7 +88,7 @@ echo "CMP0: stored in h1, compared at the end of the next h0 (offset0_mv)"
 echo "Each comparator input is driven through 300 ohm by a source with 5 ns ramps."
 
 * BISECTION
-* Every search runs over +-20 mV around its threshold, 10 steps in all three at once. A search counts only
+* Every search runs over +-20 mV around its threshold, 8 steps in all three at once, to 0.16 mV. A search counts only
 * if it met both decisions on the way, which puts the trip point inside the range.
 set lo4 = -0.02
 set hi4 = 0.02
@@ -103,7 +103,7 @@ set down6 = 0
 set up0 = 0
 set down0 = 0
 set step = 0
-while $step < 10
+while $step < 8
   let mid = ($lo4 + $hi4)/2
   set mid4 = "$&mid"
   let mid = ($lo6 + $hi6)/2

@@ -10,6 +10,8 @@ GATE = 0.1           # ns, gate delay behind a phase edge
 READ = 1.0           # ns, residues are read this long before their phase falls
 COMMON = 0.5         # V, input common mode
 
+# The comparator latches stay idle: they load the stages as in the converter, but their regeneration
+# cost a fifth of the run's time and moved neither gain (ra1 1.8164 both ways at tt_1v00_27).
 SIGNALS = ("srst", "a1rst", "t1g", "t1h", "t1l", "t1z", "a2rst", "t2g", "t2h", "t2l", "t2z", "capa", "cinc", "lat1", "lat2")
 
 # Each frame runs h0 to h3 and then h14 and h15, which hold both stages in
@@ -45,8 +47,8 @@ def levels(h, p1, p2, run, plates):
         "t1h": sample1 and plates.get(h) == 1,
         "t1l": sample1 and plates.get(h) == 0,
         "t1z": sample1 and plates.get(h) == ZERO,
-        "lat1": not p1,
-        "lat2": not p2,
+        "lat1": False,
+        "lat2": False,
     }
 
 
