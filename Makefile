@@ -31,7 +31,11 @@ build/bench/radix_controls.spice: benches/radix_controls.py
 	mkdir -p build/bench
 	$(PYTHON) benches/radix_controls.py $@
 
-controls: build/bench/radix_controls.spice
+build/bench/thd_controls.spice: benches/thd_controls.py benches/radix_controls.py
+	mkdir -p build/bench
+	$(PYTHON) benches/thd_controls.py $@
+
+controls: build/bench/radix_controls.spice build/bench/thd_controls.spice
 
 # RTL and gate netlist against the same self-checking testbench
 seq-test: build/seq/babra_seq.json

@@ -24,47 +24,36 @@ Rsn sn vinn 100
 
 * CONTROLS
 * Sequencer timing from thd_controls.spice, through kit buffers as its cells drive them. RSTN is low for
-* 2 us after the supply ramp, then the sampler tracks for h2 to h15 and 21 frames follow.
+* 2 us after the supply ramp, then the sampler tracks for h2 to h15 and 21 frames follow. Only h0 and h1
+* switch, and stage 1 takes the bit that CMP0 would give in h1 from the generator.
 Xbsrst srst srst_src vdd 0 sg13g2_buf_2
 Xbcinc cinc cinc_src vdd 0 sg13g2_buf_2
 Xbcapa capa capa_src vdd 0 sg13g2_buf_2
 Xba2rst a2rst a2rst_src vdd 0 sg13g2_buf_2
-Xbt2g t2g t2g_src vdd 0 sg13g2_buf_2
 Xba1rst a1rst a1rst_src vdd 0 sg13g2_buf_2
-Xbt1g t1g t1g_src vdd 0 sg13g2_buf_2
+Xbt1h t1h t1h_src vdd 0 sg13g2_buf_2
+Xbt1l t1l t1l_src vdd 0 sg13g2_buf_2
 Xblat1 lat1 lat1_src vdd 0 sg13g2_buf_2
 Xblat2 lat2 lat2_src vdd 0 sg13g2_buf_2
-Xbw1 w1 w1_src vdd 0 sg13g2_buf_2
-Xbw2 w2 w2_src vdd 0 sg13g2_buf_2
-Xbfirst first first_src vdd 0 sg13g2_buf_2
-Xbodd odd odd_src vdd 0 sg13g2_buf_2
-Xbgap gap gap_src vdd 0 sg13g2_buf_2
-Xbrun run run_src vdd 0 sg13g2_buf_2
-Vt1z t1z 0 0
-
-* LOOKAHEAD DECISIONS
-* as in the sequencer: CMP0 in h1, otherwise the watching pair picked by the last decision
-Xmla lookahead c2n c2p c1n c1p previous odd vdd 0 sg13g2_mux4_1
-Xmdec decision lookahead c0 first vdd 0 sg13g2_mux2_1
-Xprev previous gap decision run vdd 0 sg13g2_dfrbpq_1
-Xidec decisionb decision vdd 0 sg13g2_inv_1
-Xa1h t1h w1 decision vdd 0 sg13g2_and2_1
-Xa1l t1l w1 decisionb vdd 0 sg13g2_and2_1
-Xa2h t2h w2 decision vdd 0 sg13g2_and2_1
-Xa2l t2l w2 decisionb vdd 0 sg13g2_and2_1
 
 * CONVERTER
 * the sampler on a supply of its own for its current
 Vdds vdds 0 pwl(0 0 100n {vdd})
 Xbias vb vdd 0 babra_bias
 Xsmp vinp vinn x0p x0n srst vcmr vb vdds 0 babra_smp
-Xstg2 a1p a1n x0p x0n a2p a2n vrp vrn vcmr a2rst t2g t2h t2l capa cinc vb vdd 0 babra_mdac2
-Xstg1 a2p a2n a1p a1n vrp vrn vcmr a1rst t1g t1h t1l t1z vb vdd 0 babra_mdac1
+Xstg2 a1p a1n x0p x0n a2p a2n vrp vrn vcmr a2rst 0 0 0 capa cinc vb vdd 0 babra_mdac2
+Xstg1 a2p a2n a1p a1n vrp vrn vcmr a1rst 0 t1h t1l 0 vb vdd 0 babra_mdac1
 Xcmp0 x0p x0n vcmr vcmr vcmr vcmr vcmr srst lat1 c0 c0b vb vdd 0 babra_cmp
 Xcmp1p a1p a1n vrp vrn vrn vrp vcmr a1rst lat1 c1p c1pb vb vdd 0 babra_cmp
 Xcmp1n a1p a1n vrn vrp vrp vrn vcmr a1rst lat1 c1n c1nb vb vdd 0 babra_cmp
 Xcmp2p a2p a2n vrp vrn vrn vrp vcmr a2rst lat2 c2p c2pb vb vdd 0 babra_cmp
 Xcmp2n a2p a2n vrn vrp vrp vrn vcmr a2rst lat2 c2n c2nb vb vdd 0 babra_cmp
+* the sequencer's inputs load the comparators as in the converter
+Xlc0 c0_load c0 vdd 0 sg13g2_inv_1
+Xlc1p c1p_load c1p vdd 0 sg13g2_inv_1
+Xlc1n c1n_load c1n vdd 0 sg13g2_inv_1
+Xlc2p c2p_load c2p vdd 0 sg13g2_inv_1
+Xlc2n c2n_load c2n vdd 0 sg13g2_inv_1
 
 * WIRE LOADS
 XCW1 x0p 0 cparasitic c=40f
@@ -80,11 +69,7 @@ XCW10 srst 0 cparasitic c=20f
 XCW11 cinc 0 cparasitic c=20f
 XCW12 capa 0 cparasitic c=20f
 XCW13 a2rst 0 cparasitic c=30f
-XCW14 t2g 0 cparasitic c=20f
-XCW15 t2h 0 cparasitic c=20f
-XCW16 t2l 0 cparasitic c=20f
 XCW17 a1rst 0 cparasitic c=30f
-XCW18 t1g 0 cparasitic c=20f
 XCW19 t1h 0 cparasitic c=20f
 XCW20 t1l 0 cparasitic c=20f
 XCW22 lat1 0 cparasitic c=30f
@@ -95,7 +80,10 @@ XCW26 c1n 0 cparasitic c=10f
 XCW27 c2p 0 cparasitic c=10f
 XCW28 c2n 0 cparasitic c=10f
 
-.option klu
+* Every top-plate switch is open from h2 to h15, so the top plates of both stages float for most of each
+* frame. A 1 Tohm path on every node keeps the KLU matrix well conditioned, as in the radix deck, and
+* leaks under 1 pA.
+.option klu rshunt=1e12
 
 .control
 set num_threads=1
@@ -103,8 +91,9 @@ set wr_vecnames
 set wr_singlescale
 save v(x0p) v(x0n) v(a2p) v(a2n) v(a1p) v(a1n) v(cinc) v(capa) i(vdds) i(vdd)
 + v(xstg2.xnet.sump) v(xstg2.xnet.sumn) v(xstg2.xnet.cip) v(xstg2.xnet.cin)
-tran 2n 24.005u uic
-rusage time traniter tranpoints
+* Steps of up to 5 ns while the controls rest, in which the input moves by 0.16 % of its amplitude at most.
+tran 2n 24.005u 0 5n uic
+rusage time traniter tranpoints accept
 
 * supply currents over the 20 frames that are measured
 meas tran smp_idd avg i(vdds) from=4.005u to=24.005u

@@ -1,28 +1,27 @@
+import math
 import sys
 
 from radix_controls import GAP, GATE, HALF, SETTLE, START, levels, pwl
 
 RESET_HALVES = 34    # 2 us after the supply ramp for the bias to start
 FRAMES = 21          # the first capture after reset is left out
+TONE = 50e3          # Hz, one period in 20 frames
 
-# Fixed levels come from sources. The decisions come from the comparators through a
-# lookahead mux and a register of kit cells, as in the sequencer, and are gated by
-# the windows w1 and w2.
-SIGNALS = ("srst", "a1rst", "t1g", "a2rst", "t2g", "capa", "cinc", "lat1", "lat2",
-           "w1", "w2", "first", "odd", "gap", "run")
-FAST = ("lat1", "lat2", "gap")
+SIGNALS = ("srst", "a1rst", "t1h", "t1l", "a2rst", "capa", "cinc", "lat1", "lat2")
+FAST = ("lat1", "lat2")
+
+# Only h0 and h1 switch as in the converter. From h2 to h15 every control rests at the level of h14
+# between phases, so both stages sit in reset and the latch clocks stay high while the sampler tracks.
+IDLE = levels(14, False, False, True, {})
 
 
-def bench_levels(h, p1, p2, run):
-    found = levels(h, p1, p2, run, True, False)
-    found.update({
-        "w1": found.pop("t1h"),
-        "w2": found.pop("t2h"),
-        "first": h == 1,
-        "odd": h % 2 == 1,
-        "gap": not (p1 or p2),
-        "run": run,
-    })
+def bench_levels(h, p1, p2, run, decision):
+    if not run:
+        found = dict(IDLE, srst=True)
+    elif h >= 2:
+        found = IDLE
+    else:
+        found = levels(h, p1, p2, run, {1: decision})
     return {name: found[name] for name in SIGNALS}
 
 
@@ -35,24 +34,34 @@ def half_cycles():
     return found
 
 
+def phase_start(index):
+    return START + index * HALF
+
+
+def decision(index):
+    """Stage 1's bit in the h1 at index, as CMP0 gives it: the sampler inverts, so D1 is the sign of -VIN at the capture."""
+    capture = (phase_start(index) - GAP) * 1e-9
+    return 0 if math.sin(2 * math.pi * TONE * capture) > 0 else 1
+
+
 def waveforms():
     points = {name: [] for name in SIGNALS}
     previous = None
     for index, (h, run) in enumerate(half_cycles()):
         if run and index % 2 != h % 2:
             raise SystemExit(f"half cycle {index} is h{h}, so its phase is wrong")
-        phase_start = START + index * HALF
-        gap_start = phase_start - GAP
+        bit = decision(index) if run and h == 1 else None
+        gap_start = phase_start(index) - GAP
         if previous:
-            for name, level in bench_levels(previous[0], False, False, previous[1]).items():
+            for name, level in bench_levels(previous[0], False, False, previous[1], previous[2]).items():
                 points[name].append((gap_start + (0 if name in FAST else GATE), level))
-        for name, level in bench_levels(h, False, False, run).items():
+        for name, level in bench_levels(h, False, False, run, bit).items():
             points[name].append((gap_start + (GATE if name in FAST else SETTLE), level))
         odd = index % 2 == 1
-        for name, level in bench_levels(h, not odd, odd, run).items():
-            points[name].append((phase_start, level))
-        previous = (h, run)
-    return points, START + len(half_cycles()) * HALF
+        for name, level in bench_levels(h, not odd, odd, run, bit).items():
+            points[name].append((phase_start(index), level))
+        previous = (h, run, bit)
+    return points, phase_start(len(half_cycles()))
 
 
 def main(argv):
