@@ -9,9 +9,11 @@ import numpy
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "measure"))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import thd  # noqa: E402
 import spicewave as wave  # noqa: E402
+import thd_controls as controls  # noqa: E402
 
 CASES = os.path.join(ROOT, "tests", "cases")
 
@@ -67,6 +69,31 @@ class Edges(unittest.TestCase):
         edges[15] += 5e-9
         with self.assertRaises(wave.WaveError):
             thd.last_frames(edges, 20)
+
+
+class Controls(unittest.TestCase):
+    def test_only_h0_and_h1_switch(self):
+        points, _ = controls.waveforms()
+        half = controls.HALF
+        for name, events in points.items():
+            level = events[0][1]
+            for time, new in events:
+                if new != level:
+                    index = int((time - controls.START + controls.GAP) // half)
+                    if index >= controls.RESET_HALVES:
+                        h, _ = controls.half_cycles()[index]
+                        self.assertIn(h, (0, 1, 2), f"{name} switches in h{h} at {time} ns")
+                        if h == 2:
+                            self.assertLess(time, controls.phase_start(index), f"{name} switches inside h2")
+                level = new
+
+    def test_bit_is_the_sign_of_x0(self):
+        # the sine is positive for the first 10 us, and the sampler inverts it
+        bits = [controls.decision(index) for index, (h, run) in enumerate(controls.half_cycles())
+                if run and h == 1]
+        self.assertEqual(len(bits), controls.FRAMES)
+        self.assertEqual(bits[:7], [0] * 7)
+        self.assertEqual(bits[7:17], [1] * 10)
 
 
 def record(path, frames=22, sign=1, amplitude=0.4, offset=2e-3, swap_capa=False, garble=False):
