@@ -11,8 +11,7 @@ import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
 UNIT = 5.11                      # cap_cmim side, 40 fF
 CS_UNITS, CM1_UNITS, CM2_UNITS = 40, 31, 9
 ARRAY_COLUMNS, ARRAY_ROWS = 16, 10
-COFF = 25.6
-OTA_CB, OTA_CC = 25.6, 26.0
+COFF = 44.3
 RB_WIDTH, RB_LENGTH, RB_BENDS = 0.5, 800.0, 31
 
 # name: (kind, w, l, ng, drain, gate, source, bulk)
@@ -30,31 +29,43 @@ SIDE_DEVICES = {                 # {s} is P or N, {o} the other side
     "MTL": ("nmos", 4.0, 0.13, 1, "TOP{s}", "TL", "VR{o}", "VSS"),
     "MTZ": ("nmos", 2.0, 0.13, 1, "TOP{s}", "TZ", "VCMR", "VSS"),
     "MRS": ("nmos", 4.0, 0.13, 1, "SUM{s}", "RST", "VCMR", "VSS"),
-    "MRO": ("nmos", 1.0, 0.13, 1, "OUT{s}", "RST", "G{s}", "VSS"),
-    "MRG": ("nmos", 2.0, 0.13, 1, "G{s}", "RST", "VCMR", "VSS"),
+    "MRO": ("nmos", 4.0, 0.13, 1, "OUT{s}", "RST", "G{s}", "VSS"),
+    "MRG": ("nmos", 8.0, 0.13, 2, "G{s}", "RST", "VCMR", "VSS"),
 }
 OTA_DEVICES = {                  # {a} is the opamp's prefix for its own nets
-    "M11": ("pmos", 4.0, 1.0, 1, "{a}NB", "VB", "VDD", "VDD"),
-    "M10": ("nmos", 4.0, 1.0, 1, "{a}NB", "{a}NB", "VSS", "VSS"),
-    "M12": ("pmos", 2.0, 1.0, 1, "{a}NC", "VB", "VDD", "VDD"),
-    "M13": ("nmos", 1.0, 2.0, 1, "{a}NC", "{a}NC", "VSS", "VSS"),
-    "M5": ("pmos", 64.0, 1.0, 16, "{a}TAIL", "VB", "VDD", "VDD"),
-    "M1": ("pmos", 80.0, 0.4, 16, "{a}F1", "{inn}", "{a}TAIL", "{a}TAIL"),
-    "M2": ("pmos", 80.0, 0.4, 16, "{a}F2", "{inp}", "{a}TAIL", "{a}TAIL"),
-    "M3": ("nmos", 48.0, 1.0, 12, "{a}F1", "{a}NB", "VSS", "VSS"),
-    "M4": ("nmos", 48.0, 1.0, 12, "{a}F2", "{a}NB", "VSS", "VSS"),
-    "M14": ("nmos", 10.0, 0.3, 2, "{a}D1", "{a}NC", "{a}F1", "VSS"),
-    "M15": ("nmos", 10.0, 0.3, 2, "{a}X", "{a}NC", "{a}F2", "VSS"),
-    "M16": ("pmos", 8.0, 1.0, 2, "{a}D1", "{a}D1", "VDD", "VDD"),
-    "M17": ("pmos", 8.0, 1.0, 2, "{a}X", "{a}D1", "VDD", "VDD"),
-    "M7": ("pmos", 48.0, 0.5, 12, "{out}", "{a}X", "VDD", "VDD"),
-    "M6": ("nmos", 48.0, 1.0, 12, "{out}", "{a}NG", "VSS", "VSS"),
+    "MBN": ("pmos", 4.0, 1.0, 1, "{a}NB", "VB", "VDD", "VDD"),
+    "MSR": ("nmos", 3.45, 2.0, 1, "{a}NB", "{a}NB", "VSS", "VSS"),
+    "MBC": ("pmos", 4.0, 1.0, 1, "{a}NC", "VB", "VDD", "VDD"),
+    "MCR": ("nmos", 0.45, 1.0, 1, "{a}NC", "{a}NC", "{a}RC", "VSS"),
+    "M5": ("pmos", 80.0, 1.0, 20, "{a}TAIL", "VB", "VDD", "VDD"),
+    "M1": ("pmos", 160.0, 0.4, 32, "{a}F1", "{inn}", "{a}TAIL", "VDD"),
+    "M2": ("pmos", 160.0, 0.4, 32, "{a}F2", "{inp}", "{a}TAIL", "VDD"),
+    "M3": ("nmos", 44.0, 2.0, 8, "{a}F1", "{a}NB", "VSS", "VSS"),
+    "M4": ("nmos", 44.0, 2.0, 8, "{a}F2", "{a}NB", "VSS", "VSS"),
+    "M14": ("nmos", 24.0, 0.3, 4, "{a}D1", "{a}NC", "{a}F1", "VSS"),
+    "M15": ("nmos", 24.0, 0.3, 4, "{a}X", "{a}NC", "{a}F2", "VSS"),
+    "M16": ("pmos", 24.0, 0.5, 4, "{a}D1", "{a}D1", "VDD", "VDD"),
+    "M17": ("pmos", 24.0, 0.5, 4, "{a}X", "{a}D1", "VDD", "VDD"),
+    "M7": ("pmos", 64.0, 0.5, 16, "{out}", "{a}X", "VDD", "VDD"),
+    "M6": ("nmos", 41.4, 2.0, 8, "{out}", "{a}NG", "VSS", "VSS"),
+}
+OTA_PASSIVES = {                 # mim: side, top plate, bottom plate; rppd: resistor, ends
+    "CB": ("mim", 25.6, "{a}X", "{a}NG"),
+    "CC": ("mim", 30.2, "{a}F2", "{out}"),
+    "CNB": ("mim", 25.6, "{a}NB", "VSS"),
+    "CNC": ("mim", 18.1, "{a}NC", "VSS"),
+    "RB": ("rppd", "RB", "{a}NB", "{a}NG"),
+    "RC": ("rppd", "RC", "{a}RC", "VSS"),
 }
 
 # The kit's rppd takes l for each straight part, and the extraction counts 1.18 um more in each bend, so
 # the parts are shortened until the extracted length equals the schematic's.
 RB_BEND = 1.18
-OTA_RB = dict(w=f"{RB_WIDTH:g}u", l=f"{round((RB_LENGTH - RB_BENDS * RB_BEND) / (RB_BENDS + 1), 2):g}u", b=RB_BENDS)
+RB_PART = round((RB_LENGTH - RB_BENDS * RB_BEND) / (RB_BENDS + 1), 2)
+RESISTORS = {                    # PCell parameters and the turn that brings both ends up or to the sides
+    "RB": (dict(w=f"{RB_WIDTH:g}u", l=f"{RB_PART:g}u", b=RB_BENDS), 2),
+    "RC": (dict(w="0.5u", l="4u", b=0), 1),
+}
 
 # PLACEMENT PITCHES, UM
 PITCH_X, PITCH_Y = 10.0, 8.0     # array unit pitch; the wide gaps keep the top plates' sidewalls apart
@@ -206,16 +217,18 @@ def mim(side, top_net, bottom_net, x, y):
     return side + 1.2, pins
 
 
-def rppd(a_net, b_net, x, y):
-    """The opamp's poly resistor, turned so that both ends face up."""
-    cell = pcell("rppd", **OTA_RB)
-    bbox = cell.bbox()
-    place(cell, x + bbox.right / 1000, y + bbox.top / 1000, 2)
-    ends = sorted(shapes_of(cell, "Metal1"), key=lambda b: b.left)
+def rppd(resistor, a_net, b_net, x, top_y):
+    """An opamp resistor with its left edge at x and its top at top_y."""
+    params, rotation = RESISTORS[resistor]
+    cell = pcell("rppd", **params)
+    turn = db.Trans(rotation, False, 0, 0)
+    bbox = cell.bbox().transformed(turn)
+    shift = db.Vector(nm(x) - bbox.left, nm(top_y) - bbox.top)
+    top.insert(db.CellInstArray(cell.cell_index(), db.Trans(rotation, False, shift)))
+    ends = [end.transformed(turn).moved(shift) for end in shapes_of(cell, "Metal1")]
     pins = []
-    for end, net in zip(ends, (a_net, b_net)):
-        ex = x + bbox.right / 1000 - (end.left + end.right) / 2000
-        ey = y + bbox.top / 1000 - (end.bottom + end.top) / 2000
+    for end, net in zip(sorted(ends, key=lambda b: (b.left, b.bottom)), (a_net, b_net)):
+        ex, ey = end.center().x / 1000, end.center().y / 1000
         via("Metal1", ex, ey)
         pins.append(Pin(net, ex, ey, "Metal2"))
     return bbox.width() / 1000 + 0.5, pins
@@ -319,8 +332,8 @@ def expand(table, **names):
 
 side_p = expand(SIDE_DEVICES, s="P", o="N")
 side_n = expand(SIDE_DEVICES, s="N", o="P")
-ota_p = expand(OTA_DEVICES, a="AP_", inp="VCMR", inn="GP", out="OUTP")
-ota_n = expand(OTA_DEVICES, a="AN_", inp="VCMR", inn="GN", out="OUTN")
+ota_p = expand(OTA_DEVICES | OTA_PASSIVES, a="AP_", inp="VCMR", inn="GP", out="OUTP")
+ota_n = expand(OTA_DEVICES | OTA_PASSIVES, a="AN_", inp="VCMR", inn="GN", out="OUTN")
 
 
 def of_kind(table, kind):
@@ -333,8 +346,8 @@ OPAMP_SWITCHES = ["MRO", "MRG"]  # placed with their opamp, so that G stays insi
 N_GROUPS = {
     "switches": [side[name] for name in SIDE_DEVICES if name not in OPAMP_SWITCHES for side in (side_p, side_n)],
     "logic": of_kind(MDAC_DEVICES, "nmos"),
-    "AP": [side_p[name] for name in OPAMP_SWITCHES] + [("mim", COFF, "GP", "SUMP")] + of_kind(ota_p, "nmos") + [("mim", OTA_CB, "AP_X", "AP_NG"), ("mim", OTA_CC, "AP_F2", "OUTP"), ("rppd", "AP_NB", "AP_NG")],
-    "AN": [side_n[name] for name in OPAMP_SWITCHES] + [("mim", COFF, "GN", "SUMN")] + of_kind(ota_n, "nmos") + [("mim", OTA_CB, "AN_X", "AN_NG"), ("mim", OTA_CC, "AN_F2", "OUTN"), ("rppd", "AN_NB", "AN_NG")],
+    "AP": [side_p[name] for name in OPAMP_SWITCHES] + [("mim", COFF, "GP", "SUMP")] + of_kind(ota_p, "nmos") + of_kind(ota_p, "mim") + of_kind(ota_p, "rppd"),
+    "AN": [side_n[name] for name in OPAMP_SWITCHES] + [("mim", COFF, "GN", "SUMN")] + of_kind(ota_n, "nmos") + of_kind(ota_n, "mim") + of_kind(ota_n, "rppd"),
 }
 P_GROUPS = {"logic": of_kind(MDAC_DEVICES, "pmos"), "AP": of_kind(ota_p, "pmos"), "AN": of_kind(ota_n, "pmos")}
 P_ROW = [device for group in P_GROUPS.values() for device in group]
@@ -354,7 +367,7 @@ def original(net):
 
 for entry in P_ROW + N_ROW:
     for value in entry[1:]:
-        if isinstance(value, str) and original(value) not in nets and value not in ("pmos", "nmos"):
+        if isinstance(value, str) and original(value) not in nets and value not in ("pmos", "nmos", *RESISTORS):
             nets.append(original(value))
 for net in BOTTOM_BUS_X:
     if net not in nets:
@@ -387,18 +400,14 @@ def drop_up(pin):
     drops[pin.net].append(pin.x)
 
 
-# lower row, NMOS with a substrate tap each, the MIMs and the resistors
-x = ROW_X
-row_top = CHANNEL_BOTTOM - 1.5
-group_x = {}
-for group, entry in [(group, entry) for group, entries in N_GROUPS.items() for entry in entries]:
-    group_x.setdefault(group, x)
+def lower(entry, x):
+    """One device of the lower row: an NMOS with its own substrate tap, a MIM or a resistor."""
+    row_top = CHANNEL_BOTTOM - 1.5
     if entry[0] == "mim":
         _, side, top_net, bottom_net_ = entry
         width, pins = mim(side, top_net, bottom_net_, x, row_top - side - 2.6)
     elif entry[0] == "rppd":
-        height = pcell("rppd", **OTA_RB).bbox().height() / 1000
-        width, pins = rppd(entry[1], entry[2], x, row_top - 0.4 - height)
+        width, pins = rppd(*entry[1:], x, row_top - 0.4)
     else:
         kind, w, l, ng, drain, gate, source, bulk = entry
         finger = w / ng
@@ -412,15 +421,14 @@ for group, entry in [(group, entry) for group, entries in N_GROUPS.items() for e
         width += 1.4
     for pin in pins:
         drop_up(pin)
-    x += width + 2.4
+    return width + 2.4
 
-# upper row, PMOS, each with its own n-tap and well
-x = ROW_X
-row_bottom = CHANNEL_TOP + 1.5
-for group, (kind, w, l, ng, drain, gate, source, bulk) in [(group, entry) for group, entries in P_GROUPS.items() for entry in entries]:
-    x = max(x, group_x[group])
+
+def upper(entry, x):
+    """One PMOS of the upper row, with its own n-tap and well."""
+    kind, w, l, ng, drain, gate, source, bulk = entry
     finger = w / ng
-    y = row_bottom + 0.6
+    y = CHANNEL_TOP + 2.1
     tap_height = max(1.0, min(finger, 2.0))
     width, pins = mos(kind, w, l, ng, drain, gate, source, x + 1.6, y)
     taps = [x] + ([x + 1.6 + width + 0.4] if width > 15 else [])
@@ -431,7 +439,18 @@ for group, (kind, w, l, ng, drain, gate, source, bulk) in [(group, entry) for gr
     box("NWell", x - 0.4, y - 0.45, taps[-1] + (1.4 if len(taps) > 1 else 1.6 + width - 0.3), y + finger + 0.75)
     for pin in pins:
         drop_down(pin)
-    x = taps[-1] + (1.0 if len(taps) > 1 else 1.6 + width) + 2.6
+    return taps[-1] + (1.0 if len(taps) > 1 else 1.6 + width) + 2.6 - x
+
+
+# Both rows of a group start at the same x, so the second opamp group is an exact copy of the first.
+x = ROW_X
+for group in N_GROUPS:
+    lower_x = upper_x = x
+    for entry in N_GROUPS[group]:
+        lower_x += lower(entry, lower_x)
+    for entry in P_GROUPS.get(group, []):
+        upper_x += upper(entry, upper_x)
+    x = max(lower_x, upper_x)
 
 # risers from the array to the channel
 array_top = unit_origin(0, ARRAY_ROWS - 1)[1]
