@@ -91,6 +91,10 @@ def nm(value):
     return int(round(value * 1000))
 
 
+def on_grid(value):
+    return round(value / 0.005) * 0.005
+
+
 def box(layer, x0, y0, x1, y1):
     top.shapes(layout.layer(*L[layer])).insert(db.Box(nm(min(x0, x1)), nm(min(y0, y1)), nm(max(x0, x1)), nm(max(y0, y1))))
 
@@ -191,12 +195,15 @@ def mos(kind, w, l, ng, drain, gate, source, x, y):
     pins = [Pin(gate, gate_x, (bar0 + bar1) / 2, "Metal2")]
 
     # source and drain straps
-    heights = {"s": y + finger * 0.3, "d": y + finger * 0.7}
+    heights = {"s": on_grid(y + finger * 0.3), "d": on_grid(y + finger * 0.7)}
     if ng == 1:
-        heights = {"s": y + finger / 2, "d": y + finger / 2}
+        heights = {"s": on_grid(y + finger / 2), "d": on_grid(y + finger / 2)}
     for index, column in enumerate(columns):
         role = "s" if index % 2 == 0 else "d"
         via("Metal1", x + column, heights[role])
+        # The kit's column and a via pad stay under the Metal1 area rule (M1.d) on fingers below 0.5 um.
+        if finger < 0.5:
+            box("Metal1", x + column - 0.11, y, x + column + 0.11, y + finger)
     for role, net in (("s", source), ("d", drain)):
         own = [x + c for i, c in enumerate(columns) if (i % 2 == 0) == (role == "s")]
         box("Metal2", own[0] - 0.1, heights[role] - 0.145, own[-1] + 0.1, heights[role] + 0.145)
