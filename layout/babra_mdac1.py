@@ -379,6 +379,10 @@ for entry in P_ROW + N_ROW:
 for net in BOTTOM_BUS_X:
     if net not in nets:
         nets.append(net)
+# RST runs through the first group only, so it takes the last track, below an empty one, to keep its edges off that
+# group's bias nets and the outputs.
+nets.remove("RST")
+nets += ["", "RST"]
 CHANNEL_TOP = -3.0
 track_y = {net: CHANNEL_TOP - index * TRACK for index, net in enumerate(nets)}
 track_y |= {"GN": track_y["GP"]} | {"AN_" + net[3:]: y for net, y in track_y.items() if net.startswith("AP_")}
