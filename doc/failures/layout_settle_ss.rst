@@ -41,12 +41,12 @@ OUTN    224.0          VSS 79.9, OUTP 44.0, VDD 27.0
 The summing-node load lowers the feedback factor and the output load slows the
 opamp, which costs about 2 ns at ss. The top-plate load lowers the signal gain
 against the reference gain (see layout_top_plate_load.rst), so at tt the
-residue of a 0.48 V input ends at 0.435 V.
+residues of a 0.48 V input end at 0.435 V and -0.427 V.
 
 Status
 ------
 
-Open. The bench input (vin in benches/settle.sp) must grow by about 1 % for
+Open. The bench input (vin in benches/settle.sp) must grow by about 3 % for
 the extracted cell at tt, and the ss corner needs about 0.6 ns more margin,
 either from the opamp or from less output and summing-node wiring. The 44 fF
 between OUTP and OUTN counts twice for a differential step, so it is the first
