@@ -121,11 +121,11 @@ as changed after it.
      - Sampler offset at zero input can push a stage-2 forced residue out of
        range at ra = 1.90.
      - medium
-     - The zero-input offset at X1 is to stay within 10 mV at 3 sigma. Six
-       mismatch draws of the sampler alone at tt_1v00_27 (kit mismatch
-       models, seeds 1 to 6, a deck kept outside the project) gave 2.1 mV
-       rms; the radix mismatch runs do not yet include the sampler.
-     - pending, until the radix bench includes the sampler
+     - The zero-input offset at X1 is held to 5 mV at 3 sigma (the window of
+       P2). The radix bench now runs the real sampler and prints it from the
+       stage-2 forced frames.
+     - radix smp_offset_mv, project row sampler_offset over 10 samples at
+       every corner
    * - C3
      - The first word after reset could come from an unsettled sampler.
      - medium
@@ -145,12 +145,11 @@ as changed after it.
    * - C5
      - Nothing zeroes the input during calibration.
      - medium
-     - Not yet fixed: a zeroing switch near ground inside the sampler,
-       driven by FEN. With 0.1 V at the input, the radix bench's forced-0
-       residue of stage 1 reached 0.55 V, beyond the 0.444 V range (the
-       radix deck at tt_1v00_27 with its sampler stand-in moved to 0.1 V
-       differential, a copy kept outside the project).
-     - pending
+     - No zeroing switch (see D7): the nodes ahead of the capture sit near
+       0.5 V, where any switch floats. The controller presents a zero within
+       +-5 mV, and the engine rejects a pair that a bad input spoils.
+     - adc forced frames at +5 mV; the engine's reject rule waits for the
+       engine (pending)
    * - D1
      - The opamp's folded-cascode sinks sit in triode and starve the cascodes
        at ss_0v95_m20 (8 uA each), so the capture loop rings for the whole
@@ -166,11 +165,13 @@ as changed after it.
        is the bottom-plate level of the stage that amplifies, and the reset
        divider gives its noise a gain of 3.
      - high
-     - A per-event noise budget with its conditions: excess factor 1.5 or
-       less, Cc sized for noise, a reset level with a noise gain of 1, a
-       larger Coff, a quieter sampler.
+     - A per-event noise budget with its conditions. Done so far: sinks
+       ratioed to the tail, decoupled bias nodes, Coff of 3 pF. Not yet: the
+       reset level with a noise gain of 1 (the unity-gain reset rang), Cc of
+       1.6 pF (1.35 pF holds settling at ss_0v95_m20), a quieter sampler
+       (182 uV).
      - noise at every corner prints each event's share and the last
-       decade's part
+       decade's part, and fails while a probe has not converged (pending)
    * - D3
      - Forced frames measure the reference gain (1.851), which the top-plate
        parasitics lift above the signal gain that calibration converges on
@@ -200,8 +201,10 @@ as changed after it.
      - The adc run took 38 to 41 minutes in CI, and the sequencer's 98 cells
        are three quarters of each step.
      - medium
-     - Whole-converter rows first in the lock, KLU in the transient decks, a
-       smaller sequencer, faults on short checks.
+     - Whole-converter rows first in the lock, KLU in the transient decks,
+       idle comparator latches in the radix bench, a thd bench that switches
+       only in h0 and h1, faults on short checks. The smaller sequencer is
+       not in yet.
      - every deck logs its analysis time; adc_runtime stays pending until
        the run takes 20 minutes alone
    * - D7

@@ -1,4 +1,14 @@
 Unity-gain reset with a reset-only capacitor at F2
+==================================================
+
+What failed
+-----------
+
+The reset divider gives the reset level a noise gain of 3. A unity-gain
+reset (output to G directly) with a compensation capacitor switched in at F2
+during reset only was tried on edited copies of the settle and stab decks,
+kept outside the project, on the opamp of commit 93d4c44:
+
 =============================  ==================  ==============
 Reset capacitor and switch     stab, reset dm/cm   settle at tt
 =============================  ==================  ==============
