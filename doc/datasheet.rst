@@ -4,8 +4,8 @@ BABRA datasheet
 BABRA converts a differential input of 0.8 Vpp full scale at 1 MS/s from an
 8 MHz two-phase clock, on a 0.95 to 1.10 V supply from -20 to 85 C. Each
 conversion takes 16 half cycles (h0 to h15) and gives 13 raw decisions, which
-the calibration engine weights with the two stage radices. The figures of this
-first cut are in the README's table, each with the run that made it.
+the calibration engine weights with the two stage radices. The figures are in
+the README's table, each with the run that made it.
 
 Ports
 -----
@@ -66,5 +66,10 @@ FBIT. The word with the forced 1 less the word with the forced 0 is
 2 W(k+1) (ra estimate - ra), and the radix is updated by 2^-14 times that
 error, stage 1 and stage 2 in turn.
 
-The input must be held at zero differential during forced frames; the
-converter has no switch of its own for it yet.
+During forced frames the controller must hold the input at zero differential
+within +-5 mV, for example by selecting a shorted channel of its own input
+multiplexer between the start and the end of calibration. The converter has no
+zeroing switch, because every node ahead of the capture sits near 0.5 V, where
+a switch would float. The window follows from a stage-2 forced frame at
+ra = 1.90, where X1 may reach only 11.7 mV before the forced residue leaves the
+redundancy, less the sampler's own offset of up to 5 mV at 3 sigma.
