@@ -48,27 +48,33 @@ We also made these changes:
 Results
 -------
 
-Runs thd_tt, thd_ff and thd_ss are from commit 87e0e36, the crossing runs
-from commit 0625830 (same deck).
+The first three runs (thd_tt, thd_ff and thd_ss) are from commit 87e0e36 at
+the signoff corners. The others are the runs of tests/crossings/crossings.toml
+named after their corner, from commit 0625830 with the same deck.
 
-============  ===========  ========  ============  =============  ===========
-Run           Corner       thd_db    X1 amplitude  Analysis time  Accepted
-                                     (V)           (s)            time points
-============  ===========  ========  ============  =============  ===========
-thd_tt        tt_1v00_27   -85.2     0.3929        654            17,148
-thd_ff        ff_1v10_85   -78.1     0.3920        620            16,552
-thd_ss        ss_0v95_m20  (-50.5)   0.3880        567            18,103
-ss_0v95_85    ss_0v95_85   -76.1     0.3920        480            15,495
-ff_0v95_m20   ff_0v95_m20  -83.1     0.3929        406            17,109
-sf_0v95_m20   sf_0v95_m20  -73.2     0.3927        416            17,400
-============  ===========  ========  ============  =============  ===========
+==================  ========  ============  =============  ===========
+Run and corner      thd_db    X1 amplitude  Analysis time  Accepted
+                    (dB)      (V)           (s)            time points
+==================  ========  ============  =============  ===========
+tt_1v00_27          -85.2     0.3929        654            17,148
+ff_1v10_85          -78.1     0.3920        620            16,552
+ss_0v95_m20         (-50.5)   0.3880        567            18,103
+ss_0v95_85          -76.1     0.3920        480            15,495
+ff_0v95_m20         -83.1     0.3929        406            17,109
+sf_0v95_m20         -73.2     0.3927        416            17,400
+fs_0v95_m20         -75.4     0.3930        493            17,259
+ss_0v95_m20_rcbcs   -78.9     0.3919        500            17,129
+ff_1v10_85_rcwcs    -75.6     0.3930        540            17,168
+==================  ========  ============  =============  ===========
 
 Every run now takes at most 11 minutes. At ss_0v95_m20 the post script
 rejects X1 (0.3880 V, below 0.39 V), so thd_db is given in parentheses from
 the same record with the amplitude check off. X0 is clean there (-92 dB),
 but stage 2 rings through most of h1 and is still 3 to 5 mV away from its
-final value when X1 is read. The X1/X0 gain is 0.987 and HD3
-reaches -53 dB. At tt_1v00_27 the same frame is settled within 1 mV over the
+final value when X1 is read. The X1/X0 gain is 0.987 and HD3 reaches
+-53 dB. At tt_1v00_27 the same frame is settled within 1 mV over the
 last 20 ns of h1. The controls of h14, h15, h0 and h1 are those of the
 converter, so we take this for a settling problem of stage 2 at the slow, cold
-corner rather than of the bench.
+corner rather than of the bench. Its signoff corner carries the worst-case
+resistors and capacitors (wcs). With the best-case ones (ss_0v95_m20_rcbcs)
+the same devices give -78.9 dB and 0.3919 V.
