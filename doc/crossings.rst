@@ -87,10 +87,52 @@ circuits and decks of commit 330385b.
      - -0.18
      - 1.12
 
+Opamp and MDAC (settle, ts_ns, on commit cc1d478) and sampler with the held
+sample (thd, thd_db and the amplitude of X1, on the opamp of cc1d478 and the
+thd deck of commit 0625830):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - settle ts_ns
+     - thd thd_db
+     - X1 amplitude
+   * - ss_0v95_85
+     - 44.1
+     - -76.1
+     - 0.392 V
+   * - ff_0v95_m20
+     - 27.6
+     - -83.1
+     - 0.393 V
+   * - sf_0v95_m20
+     - 38.3
+     - -73.2
+     - 0.393 V
+   * - fs_0v95_m20
+     - 37.3
+     - -75.4
+     - 0.393 V
+   * - ss_0v95_m20_rcbcs
+     - 29.7
+     - -78.9
+     - 0.392 V
+   * - ff_1v10_85_rcwcs
+     - 41.0
+     - -75.6
+     - 0.393 V
+
+Every crossing meets the settle and thd rows. At sf_0v95_m20 and
+ss_0v95_m20_rcbcs the stage-2 summing node dips to -16 mV and -19 mV at the
+capture, which stays clear of the junction leakage that the old hard clamp
+caused at 85 C. The thd row itself misses at the signed-off ss_0v95_m20
+corner, where stage 2 still rings through h1 (signoff/pending).
+
 One crossing failed on the first run: cmpos at ff_0v95_m20 stopped on
 'timestep too small' at 813 ns on node vrp. The deck drove the comparator's
 reference inputs from the bench's 100 ohm source with nothing but switch
 junctions on the line, a sub-picosecond node. The deck now carries the 60 fF
 wire load that the converter's top level puts on each reference line, and
-the run completes. The bias and comparator meet their rows at every crossing,
-so no crossing row was added for them.
+the run completes. No block failed a row at a crossing, so no crossing row
+was added.
