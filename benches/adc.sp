@@ -69,10 +69,8 @@ Crdy rdy 0 5f
 * run at 1e-3 read 1.73 LSB where 2e-4 read 1.63 on the same circuit. Every
 * node has 1 Gohm to ground, which leaks under 30 uV from a 1 pF node at 0.5 V
 * in a half cycle, and the references come up with the supply. With 10 Gohm
-* the ramp at ss_0v95_m20 stopped on 'timestep too small' at 87 ns. The
-* default Sparse solver stays: with KLU the run at ss_0v95_m20 stopped on
-* 'timestep too small' at node vrp at 3.13 us, in the first capture.
-.option reltol=2e-4 rshunt=1e9
+* the ramp at ss_0v95_m20 stopped on 'timestep too small' at 87 ns.
+.option reltol=2e-4 rshunt=1e9 klu
 
 .control
 set wr_vecnames
