@@ -57,8 +57,9 @@ while three other runs shared the machine.
 ## Use
 
 Set-up needs the tools of this machine on the path (ngspice 45, Yosys with
-read_slang, Icarus Verilog, Python 3 with NumPy) and the ihp-sg13g2 kit under
-`$PDK_ROOT`. The check of the whole project, which CI runs, is:
+read_slang, Icarus Verilog, Python 3 with NumPy, and a Python with the klayout
+module in `$PYTHON_EXE`) and the ihp-sg13g2 kit under `$PDK_ROOT`. The check of
+the whole project, which CI runs, is:
 
 ```
 make test
@@ -66,10 +67,20 @@ make test
 
 It rebuilds the sequencer netlist from its RTL, runs the sequencer's
 self-checking testbench on the RTL and the gate netlist, runs the measurement
-tests, then runs `signoff run signoff/babra.toml` and prints
-`signoff/pending`. One corner of every bench is `make sim CORNER=ss_0v95_m20`.
-`make layout`, `make cal`, `make model-check` and `make sndr` are not built yet
-and stop with a message.
+tests, draws the stage-1 MDAC, then runs `signoff run` on both configurations,
+signoff/babra.toml for the converter and signoff/babra_mdac1.toml for the drawn
+stage 1, and prints `signoff/pending`. The other targets are:
+
+| Command | What it does |
+|---|---|
+| `make sim CORNER=ss_0v95_m20` | every bench of the converter at one corner |
+| `make layout` | draws build/layout/babra_mdac1.gds with layout/babra_mdac1.py, runs the kit's KLayout DRC on one thread, then LVS and extraction through `signoff extract` |
+| `make cal`, `make model-check`, `make sndr` | not built yet; they stop with a message |
+
+The crossed corners (ss at 85 C, ff at -20 C and 0.95 V, sf, fs, and the
+resistor and capacitor corners against the opposite MOS corner) are run by hand
+with `signoff sim tests/crossings/crossings.toml BENCH --corner NAME`; their
+results are in doc/crossings.rst.
 
 `signoff` is the sign-off tool this project needs; it is installed on the
 machine and is not part of the project. Its last line is the verdict, and only
@@ -82,8 +93,9 @@ stands in `signoff/pending`.
 |---|---|
 | spice/ | one subcircuit a block, and the top level babra_adc |
 | rtl/, syn/ | the sequencer in SystemVerilog, its Yosys script and the writer of its SPICE netlist |
-| benches/ | ngspice decks, one a bench |
+| layout/ | the klayout.db script that draws the stage-1 MDAC |
+| benches/ | ngspice decks, one a bench, and the generators of their control waveforms |
 | measure/ | measurement scripts run after the decks |
-| tests/ | tests of the measurements and the sequencer testbench |
-| signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | the design review and notes on design failures |
+| tests/ | tests of the measurements, the sequencer testbench, the planted faults and the crossed corners |
+| signoff/ | the configurations, the locked limits and the pending list |
+| doc/ | the datasheet, the design review, the crossed corners, the layout picture and notes on design failures |
