@@ -24,35 +24,47 @@ radices are measured with forced frames and the code is rebuilt with them.
 
 ## Results
 
-This is the first cut: the whole converter runs in transistors and converts at
-typical, and every transistor row has its bench. Figures are from the
-schematic with junction areas and estimated wire loads (no layout is drawn
-yet), each from the `signoff sim` runs named below the table. The model, the
-calibration engine and the layout are not built; their rows stand in
-`signoff/pending`, with every figure below that misses.
+The whole converter runs in transistors at three corners, the opamp, sampler
+and benches have been redesigned after the review of the first cut, and the
+stage-1 MDAC is drawn. Figures are from `make test` on a clean clone of commit
+f7352c0 (the schematic, with junction areas and estimated wire loads) unless a
+row names another run; the commits after it change documents only. Every miss
+stands in `signoff/pending` with its reason.
 
 | Row (limit) | tt_1v00_27 | ss_0v95_m20 | ff_1v10_85 | Bench, figure | Status |
 |---|---|---|---|---|---|
-| Largest conversion error, 10-bit LSB (1 at most) | 0.81 | 4.78 | 0.61 | adc, err_lsb | missed at ss |
-| Power, mW (2 at most, typical only) | 1.49 | | | adc, power_mw | met |
-| Stage-1 radix (1.75 to 1.90, 10 mismatch samples a corner) | 1.851 to 1.853 | 1.643 to 2.172 | 1.851 to 1.854 | radix, ra1 | missed at ss |
-| Stage-2 radix (1.75 to 1.90, 10 samples a corner) | 1.849 to 1.851 | 1.819 to 1.873 | 1.850 to 1.852 | radix, ra2 | met |
-| Stage-1 settling to 0.1 %, ns (50 at most) | 49.0 | 56.1 | 38.2 | settle, ts_ns | missed at ss |
-| Sampler THD, dB (-66 at most) | -85.1 | -83.2 | -79.3 | thd, thd_db | met |
-| Comparator offset, mean +-3 sigma, mV (+-8) | -4.6 to +3.5 (30 samples) | | | cmpos, offset_mv | met |
-| Input-referred noise, uV rms (250 at most) | 922 | 877 | 1016 | noise, vn_uv | missed |
-| Phase margin, worst loop, deg (60 at least) | 67.4 | 62.1 | 64.2 | stab, pm_deg | met |
-| Bias start-up, % of working point (95 to 105) | 99.95 to 100.0 | 99.93 to 100.0 | 99.97 to 100.0 | startup, iref_pct | met |
+| Largest conversion error, 10-bit LSB (1 at most) | 0.12 | run stops at 3.13 us | 1.75 | adc, err_lsb | missed at ss and ff |
+| Power, mW (2 at most, typical only) | 1.81 | | | adc, power_mw | met |
+| First word against the second, codes (5 at most, project row) | 0 | run stops | 12.4 | adc, first_frame_codes | missed at ss and ff |
+| Stage-1 signal gain (1.75 to 1.90, 10 samples a corner) | 1.816 to 1.818 | 1.815 to 1.819 | 1.814 to 1.817 | radix, ra1 | met |
+| Stage-2 signal gain (1.75 to 1.90, 10 samples a corner) | 1.815 to 1.818 | 1.816 to 1.818 | 1.814 to 1.816 | radix, ra2 | met |
+| Sampler offset at X1, mean +-3 sigma, mV (+-5, project row) | -13.5 to +12.8 | sigma 3.9 | sigma 4.7 | radix, smp_offset_mv | missed |
+| Stage-1 settling to 0.1 %, ns (50 at most), schematic | 35.5 | 48.4 | 26.2 | settle, ts_ns | met |
+| Stage-1 settling, ns, extracted layout | no value (residue 0.427 V) | 50.54 | no value (residue 0.431 V) | settle in babra_mdac1.toml | missed |
+| Sampler THD on X1, dB (-66 at most) | -85.2 | X1 0.388 V, -50.5 | -78.1 | thd, thd_db | missed at ss |
+| Comparator offset, mean +-3 sigma, mV (+-8, 30 samples) | -4.64 to +3.56 | | | cmpos, offset_mv | met |
+| Input-referred noise, uV rms (250 at most) | operating point fails | 554, not converged | 715, not converged | noise, vn_uv | missed |
+| Phase margin, worst loop, deg (60 at least) | 61.0 | 68.0 | 57.4 | stab, pm_deg | missed at ff |
+| Bias start-up, % of working point (95 to 105) | 99.9 to 100.0 | 99.9 to 100.0 | 99.9 to 100.0 | startup, iref_pct | met |
 | Calibrated SNDR and SFDR, model radix agreement, calibration engine rows | | | | model, cal benches | not built |
 
-Each figure comes from `signoff sim signoff/babra.toml BENCH --corner CORNER` on
-the circuits and decks of the commit that carries this table; only the
-logging line of the adc and radix decks changed after those runs. Other figures the
-benches print: the calibrated radices of the adc bench at typical are ra1 1.812
-and ra2 1.813 with 6347 codes per volt, the first two words at +0.3 V differ
-by 5.2 codes, and the sampler's track level is 0.517 V at typical (0.473 V at
-ss, 0.604 V at ff). The adc run at typical took 47 minutes and 33,799 steps
-while three other runs shared the machine.
+Other figures of the same run: the forced frames give reference gains of
+1.831 to 1.877 for stage 1 and 1.856 to 1.858 for stage 2, about 2 % above the
+signal gains, as the top-plate parasitics predict; the adc bench calibrates to
+ra1 1.817 and ra2 1.816 at typical, within 0.1 % of the radix bench, with
+6354 codes per volt and a largest settled residue of 0.387 V. The planted
+comparator fault is caught by cmp_offset. The adc run at typical took 77
+minutes of analysis and 35,419 time points beside the rest of the run, and
+the whole of `make test` 89 minutes on 8 cores with other runs on the
+machine. The stability figure at typical is from `signoff sim stab` on commit
+5ccb739 (the same opamp), since the run's table prints only the worst corner.
+
+The drawn stage 1 (layout/babra_mdac1.py, 891.6 x 176.8 um, 1894 fF of
+wiring) has no DRC error and matches its schematic in `signoff extract`;
+signoff's own LVS refuses the schematic's estimated wire loads, which stay
+while the converter's benches still simulate stage 1 from it.
+
+![Stage-1 MDAC layout](doc/layout.png)
 
 ## Use
 
