@@ -48,16 +48,15 @@ stands in `signoff/pending` with its reason.
 | Bias start-up, % of working point (95 to 105) | 99.9 to 100.0 | 99.9 to 100.0 | 99.9 to 100.0 | startup, iref_pct | met |
 | Calibrated SNDR and SFDR, model radix agreement, calibration engine rows | | | | model, cal benches | not built |
 
-Other figures of the same run: the forced frames give reference gains of
-1.831 to 1.877 for stage 1 and 1.856 to 1.858 for stage 2, about 2 % above the
-signal gains, as the top-plate parasitics predict; the adc bench calibrates to
-ra1 1.817 and ra2 1.816 at typical, within 0.1 % of the radix bench, with
-6354 codes per volt and a largest settled residue of 0.387 V. The planted
-comparator fault is caught by cmp_offset. The adc run at typical took 77
-minutes of analysis and 35,419 time points beside the rest of the run, and
-the whole of `make test` 89 minutes on 8 cores with other runs on the
-machine. The stability figure at typical is from `signoff sim stab` on commit
-5ccb739 (the same opamp), since the run's table prints only the worst corner.
+Other figures of the same run: stage 2's forced frames give a reference gain
+of 1.854 to 1.859, 2.2 % above its signal gain, as the top-plate parasitics
+predict; stage 1's spread wider (1.831 to 1.902), because its forced frames
+are the first after reset. The adc bench calibrates to ra1 1.817 and ra2 1.816
+at typical, within 0.1 % of the radix bench, with 6354 codes per volt and a
+largest settled residue of 0.387 V. The planted comparator fault is caught by
+cmp_offset. The adc run at typical took 77 minutes of analysis and 35,419 time
+points, and the whole of `make test` 89 minutes on 8 cores, both with other
+runs on the machine.
 
 The drawn stage 1 (layout/babra_mdac1.py, 891.6 x 176.8 um, 1894 fF of
 wiring) has no DRC error and matches its schematic in `signoff extract`;
