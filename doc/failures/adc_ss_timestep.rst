@@ -24,11 +24,18 @@ Not found yet. Node vrp is fed from the bench's 100 ohm source and carries
 fastest node of the deck; the same node stopped the radix deck and the cmpos
 deck at a crossing before their floating plates got 1 Tohm and their
 reference lines their wire load. Two variants were started on copies of the
-deck, kept outside the project: the supply and references ramped over 1 us
-instead of 100 ns, and method=trap.
+deck, kept outside the project: method=trap stopped at 55 ns on node vrp,
+while the supply and references ramped over 1 us instead of 100 ns, and 2 pF
+at each reference pin, both ran past 3.13 us. The 1 us ramp ran to the end at
+ss_0v95_m20: err_lsb 4.98, first_frame_codes 15.4, ra1 calibrated to 1.817 and
+ra2 to 1.793 against 1.817 from the radix bench, and 1.18 mW. So the circuit
+misses the function row at the slow corner even where the deck runs, through
+the stage-2 hold that still rings in h1 (as in the thd bench at the same
+corner).
 
 Status
 ------
 
-The function and first_frame rows have no figure at ss_0v95_m20, and stand in
-signoff/pending.
+The function and first_frame rows have no figure at ss_0v95_m20 in the
+signed-off deck, and stand in signoff/pending. Neither variant is taken into
+the deck, because neither explains the stop.
