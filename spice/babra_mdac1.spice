@@ -110,7 +110,7 @@ XMTZP TOPP TZ VCMR VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u
 XMRSP SUMP RST VCMR VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * Reset divider: XMRG has half the resistance of XMRO, so the reset feedback factor is about 1/3 and the
 * reset loop keeps its phase margin under the 4 pF reset load. The output then rests at VCMR plus 3 offsets.
-XMROP OUTP RST GP VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 330 ohm, so the G pole with 3 pF of Coff stays near 300 MHz
+XMROP OUTP RST GP VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ four times the first cut, as Coff grew from 1 to 3 pF
 XMRGP GP RST VCMR VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XCWSP SUMP VSS cparasitic c=15f
 XCWTP TOPP VSS cparasitic c=15f

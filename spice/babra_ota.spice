@@ -12,10 +12,10 @@ XCNB NB VSS cap_cmim w=25.6u l=25.6u $ 1 pF
 XCNC NC VSS cap_cmim w=18.1u l=18.1u $ 0.5 pF
 
 * INPUT STAGE
-* Fingers stay at 5 um or less, because the model reads a threshold about 0.3 V higher on fingers much wider than 10 um.
+* Fingers stay near 5 um, because the model reads a threshold about 0.3 V higher on fingers much wider than 10 um.
 XM5 TAIL VB VDD VDD sg13_lv_pmos w=80u l=1u ng=20 as=16.4p ad=15.2p ps=96.4u pd=87.6u $ 40 VB units
 * The pair's bulk on VDD lifts TAIL, which the pair needs above F1 at ff_1v10_85.
-XM1 F1 INN TAIL VDD sg13_lv_pmos w=160u l=0.4u ng=32 as=25.6p ad=24.8p ps=171.2u pd=169.6u $ weak inversion, 1.7 mS
+XM1 F1 INN TAIL VDD sg13_lv_pmos w=160u l=0.4u ng=32 as=25.6p ad=24.8p ps=171.2u pd=169.6u $ weak inversion, 1.7 mS at tt_1v00_27
 XM2 F2 INP TAIL VDD sg13_lv_pmos w=160u l=0.4u ng=32 as=25.6p ad=24.8p ps=171.2u pd=169.6u
 XM3 F1 NB VSS VSS sg13_lv_nmos w=44u l=2u ng=8 as=7.92p ad=7.48p ps=54.52u pd=50.16u $ 23 replica units, 0.3 of a pair side in the cascode
 XM4 F2 NB VSS VSS sg13_lv_nmos w=44u l=2u ng=8 as=7.92p ad=7.48p ps=54.52u pd=50.16u
