@@ -157,6 +157,10 @@ XMRGP GP RST VCMR VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u
 XCWSP SUMP VSS cparasitic c=15f
 XCWTP TOPP VSS cparasitic c=15f
 XCWCP CIP VSS cparasitic c=15f
+* While the sampler clamp pulls SP down by its current source, SP floats and Cin no longer loads the summing
+* node, so the capture loop ran at a feedback factor near 0.9 and rang through h1 at ss_0v95_m20. XCDP keeps
+* it between 0.33 and 0.5 whatever drives SP. It is charged to VCMR with Cin and adds its kT/C to the capture.
+XCDP CIP VSS cap_cmim w=28u l=28u $ 1.2 pF
 XCWGP GP VSS cparasitic c=5f
 XCWOP OUTP VSS cparasitic c=30f $ route to the other stage and the comparators
 
@@ -290,6 +294,7 @@ XMRGN GN RST VCMR VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u
 XCWSN SUMN VSS cparasitic c=15f
 XCWTN TOPN VSS cparasitic c=15f
 XCWCN CIN VSS cparasitic c=15f
+XCDN CIN VSS cap_cmim w=28u l=28u
 XCWGN GN VSS cparasitic c=5f
 XCWON OUTN VSS cparasitic c=30f
 .ends babra_mdac2_net

@@ -49,7 +49,7 @@ XMLN CN VBC VCMR VSS sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=
 XMD1 DS VB VDD VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 5 uA
 XMD2 DLY RSTIB DS VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMD3 DLY RSTIB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XCD DLY VSS cap_cmim w=14u l=14u $ 0.3 pF
+XCD DLY VSS cap_cmim w=11.4u l=11.4u $ 0.2 pF, so the bypass closes 41 ns into h1 at ss_0v95_m20; 0.3 pF closed it 4 ns before X1 is read
 XMD4 DLB DLY VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMD5 DLB DLY VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMD6 BYP DLB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

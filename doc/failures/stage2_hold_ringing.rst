@@ -1,0 +1,89 @@
+Stage-2 hold ringing at the slow corner
+=======================================
+
+What failed
+-----------
+
+The thd bench at ss_0v95_m20 gave no figure on commit f7352c0. The held
+sample X1 reached 0.388 V, under the bench's 0.39 V level, and with that check
+off it read -50.5 dB. The adc deck at the same corner, run with a 1 us supply
+ramp, read 4.98 LSB with ra2 calibrated to 1.793 and the first word 15.4 codes
+off the second (adc_ss_timestep.rst). tt_1v00_27 read -85.2 dB and ff_1v10_85
+-78.1 dB.
+
+Cause
+-----
+
+We ran copies of the thd deck cut at 6.2 us (three measured frames) with the
+stage-2 opamp nodes, the capture and summing nodes, the sampler clamp nodes
+and the bypass gate saved (build/runs/diag, kept outside the project). At
+ss_0v95_m20 the frame at 5 us showed:
+
+- The side with the larger clamp step (X0P from 0.68 V to VCMR) rang at about
+  120 MHz for the whole half cycle. Its opamp input G swung from 0.01 to
+  0.14 V, so the input pair switched fully each half period, F1 rose to
+  0.54 V (cascode cut off) and F2 fell to 0.17 V (sink briefly in triode).
+  These follow from the slewing and do not start it. The other side, with a
+  0.17 V step, settled.
+- X0P moved with the capture top plate CIP in every cycle. While the clamp
+  pulls X0 down through its current source (smp_clamp_rate.rst), X0 is a
+  floating node: Cin then sits in series with about 0.1 pF of wire and
+  junctions and no longer loads the summing node. The capture loop runs at a
+  feedback factor of about 0.9 instead of the 0.5 that the stab bench sees
+  with a low-impedance source, and rings.
+- The bypass switches closed only 57 ns into h1 (35 ns at tt_1v00_27, 22 ns
+  at ff_1v10_85), because their delay is a VB current into XCD. They stepped
+  X0P from 0.124 V and X0N from 0.121 V to 0.107 V, 4 ns before X1 is read,
+  and the loop had not settled from that step when it was read.
+
+X1 at the end of h1 less X0 at the capture was -2.6 mV in the first frame and
+-4.0 to -4.8 mV in the next three, against -0.27 to -0.32 mV at tt_1v00_27.
+The 2 mV difference between the first frame and the later ones is the 15 codes
+seen between the first two words of the adc copy.
+
+The common-mode loop plays no part. In the capture CM2 is cut off, so each
+half is a loop of its own. No CMFB node exists in babra_ota.
+
+Attempts
+--------
+
+Each row is the cut deck at ss_0v95_m20 on the working tree of commit f3e7fef
+with only the change named, then the full 24 us deck read by measure/thd.py
+where one was run (build/runs/diag).
+
+==========================================  =========================  ===========
+Change                                      X1 - X0, frames 3 to 6     thd_db
+==========================================  =========================  ===========
+none                                        -2.6 to -4.8 mV            -50.5 (CI)
+XCD 0.3 to 0.2 pF (bypass at 41 ns)         -0.80 to +0.16 mV          not run
+0.6 pF from each Cin top plate to VSS       -3.0 to -3.5 mV            not run
+both, 0.6 pF                                -0.58 to -0.86 mV          -73.8
+both, 1.2 pF                                -0.65 to -0.72 mV          -77.9
+both, 0.6 pF, bypass switches 8 um          -0.55 to -0.82 mV          not run
+==========================================  =========================  ===========
+
+The earlier bypass alone still left the loop ringing by 5 mV after it
+closed, because the 4 um bypass switch at ss_0v95_m20 is a few hundred ohms,
+which still lets X0 follow CIP at 120 MHz. The shunt capacitor alone damps the
+ringing but keeps the late bypass step.
+
+With both and 1.2 pF the full deck gave -77.4 dB at ff_1v10_85 and -82.5 dB at
+tt_1v00_27. The first frame's X1 differs from the later ones by 0.05 mV at
+ss_0v95_m20 (under a code).
+
+Fix
+---
+
+- babra_mdac2: XCDP and XCDN, 1.2 pF of cap_cmim from each capture top plate
+  to VSS. They hold the capture feedback factor between 0.33 (X0 driven) and
+  0.5 (X0 floating).
+- babra_smp: XCD from 0.3 to 0.2 pF, so the bypass closes 41 ns into h1 at
+  ss_0v95_m20, 25 ns at tt_1v00_27 and 17 ns at ff_1v10_85. At ff_1v10_85 X0
+  is then within 0.1 V of VCMR and the lowest summing node stays above 0.08 V.
+
+The shunt capacitors are charged to VCMR with Cin and add their kT/C to the
+capture. Per side that part grows from sqrt(kT Cin)/CM1 = 58 uV to
+sqrt(kT (Cin + 1.2 pF))/CM1 = 81 uV at 27 C. The probes of the noise bench
+weigh the charge on Cin only, so they do not count it yet.
+
+Signed-off figures of the fix are in the next section.
