@@ -34,6 +34,34 @@ from F2, where the 160 um pair and the 2 um sinks add their drain capacitance,
 and the 0.1 % time is sensitive to the last wiggle of the step. Wider
 cascodes lower the impedance at F2 and bought about 6 deg at the same Cc.
 
+Phase margin at the fast corner
+-------------------------------
+
+The common-mode amplify loops of both stages read 57.4 deg at ff_1v10_85 at
+92 MHz with the values above. We tried the class-AB coupling capacitor CB,
+which loads X, the cascodes, and a resistor in series with Cc. Every run is
+``signoff sim`` of stab (and settle where named) on a copy of the tree at
+commit f3e7fef with only the change named, kept outside the project.
+
+=============================  ===========  ===========  ======================
+Change                         ff_1v10_85   ss_0v95_m20  settle at ss_0v95_m20
+=============================  ===========  ===========  ======================
+none                           57.37 deg    67.79 deg    48.4 ns
+CB 1 to 2 pF                   55.81 deg    66.58 deg    not run
+1 kohm rppd in series with Cc  37.53 deg    42.64 deg    not run
+CB 1 to 0.6 pF                 58.94 deg    69.07 deg    not run
+cascodes 24 to 36 um           59.12 deg    69.04 deg    not run
+CB 0.6 pF, cascodes 36 um      60.49 deg    not run      not run
+CB 0.4 pF                      60.32 deg    not run      48.9 ns
+CB 0.4 pF, cascodes 36 um      61.70 deg    not run      46.7 ns
+=============================  ===========  ===========  ======================
+
+CB drives the NMOS output device from X, and at 1 pF its load on X brought
+the non-dominant pole down more than its drive of the sink helped. The wider
+cascodes lower the impedance at F2 again, as in the table above. We keep CB
+at 0.4 pF and cascodes of 36 um (XM14, XM15, six fingers of 6 um). Cc stays at
+1.35 pF. The signed-off figures at the three corners are below.
+
 Status
 ------
 

@@ -16,7 +16,7 @@ Cause
 
 We ran copies of the thd deck cut at 6.2 us (three measured frames) with the
 stage-2 opamp nodes, the capture and summing nodes, the sampler clamp nodes
-and the bypass gate saved (build/runs/diag, kept outside the project). At
+and the bypass gate saved (kept outside the project). At
 ss_0v95_m20 the frame at 5 us showed:
 
 - The side with the larger clamp step (X0P from 0.68 V to VCMR) rang at about
@@ -49,7 +49,7 @@ Attempts
 
 Each row is the cut deck at ss_0v95_m20 on the working tree of commit f3e7fef
 with only the change named, then the full 24 us deck read by measure/thd.py
-where one was run (build/runs/diag).
+where one was run.
 
 ==========================================  =========================  ===========
 Change                                      X1 - X0, frames 3 to 6     thd_db
@@ -79,11 +79,34 @@ Fix
   0.5 (X0 floating).
 - babra_smp: XCD from 0.3 to 0.2 pF, so the bypass closes 41 ns into h1 at
   ss_0v95_m20, 25 ns at tt_1v00_27 and 17 ns at ff_1v10_85. At ff_1v10_85 X0
-  is then within 0.1 V of VCMR and the lowest summing node stays above 0.08 V.
+  is then within 0.1 V of VCMR, so the bypass step is small.
 
 The shunt capacitors are charged to VCMR with Cin and add their kT/C to the
 capture. Per side that part grows from sqrt(kT Cin)/CM1 = 58 uV to
 sqrt(kT (Cin + 1.2 pF))/CM1 = 81 uV at 27 C. The probes of the noise bench
 weigh the charge on Cin only, so they do not count it yet.
 
-Signed-off figures of the fix are in the next section.
+Results
+-------
+
+``signoff sim`` on commit a8ec6b0, which also holds the opamp change of the
+compensation note (CB at 0.4 pF, 36 um cascodes), schematic:
+
+=============================  ===========  ===========  ===========
+Figure                         tt_1v00_27   ss_0v95_m20  ff_1v10_85
+=============================  ===========  ===========  ===========
+thd thd_db                     -82.6 dB     -80.0 dB     -76.8 dB
+thd x1_amplitude_v             0.3928 V     0.3926 V     0.3917 V
+thd summing_min_v              0.053 V      0.032 V      0.057 V
+stab pm_deg, worst loop        65.6 deg     70.6 deg     62.4 deg
+settle ts_ns, worse frame      34.6 ns      47.1 ns      35.3 ns
+=============================  ===========  ===========  ===========
+
+The first-frame question at ff_1v10_85, where the adc bench read the first
+word 12.4 codes off the second, is not this mechanism. In the record of the thd run above at ff_1v10_85,
+the first capture after RSTN gives X0 and X1 within 0.02 mV of a sine fitted
+to the 20 later frames (about 0.15 code), so the difference arises after X1,
+in the stage residues or the decisions of the first frame. It was not
+followed further here. At ss_0v95_m20 the first frame's X1 now sits 0.12 mV
+off the fit, where the cut deck before the fix put it about 2 mV away from
+the later frames.
