@@ -65,15 +65,15 @@ at 0.4 pF and cascodes of 36 um (XM14, XM15, six fingers of 6 um). Cc stays at
 Status
 ------
 
-We keep 1.35 pF and 24 um cascodes: 61.0 deg at tt_1v00_27 and 48.4 ns at
-ss_0v95_m20. The stab bench reads 67.8 deg at ss_0v95_m20 (commit 5ccb739) but
-57.4 deg at ff_1v10_85 (commit cc1d478, same netlists), in the common-mode
-amplify loops at 92 MHz, so the stability row misses at ff. The first cut had
-64.2 deg there with 1.03 pF, against a pair of half the width and sinks of
-half the length. The 45 ns aim at ss is not met, and the noise budget's 1.6 pF
-is not reached, so the opamp noise stays about 9 % above the budget's formula.
+We keep Cc at 1.35 pF with 36 um cascodes and CB at 0.4 pF. On commit
+a8ec6b0 (``signoff sim`` of stab and settle, schematic) the worst loop reads
+65.6 deg at tt_1v00_27, 70.6 deg at ss_0v95_m20 and 62.4 deg at ff_1v10_85,
+so the stability row is met, and the settle bench reads 34.6, 47.1 and
+35.3 ns. Settling at ff_1v10_85 grew from 26.2 ns, still well inside the
+row. The 45 ns aim at ss is not met, and the noise budget's 1.6 pF is not
+reached, so the opamp noise stays about 9 % above the budget's formula.
 
 During the largest step the cascodes cut off, and F1 and F2 come back within
 10 mV of their rest level 22 ns after the amplify half cycle starts at
-tt_1v00_27, 31 ns at ss_0v95_m20 and 15 ns at ff_1v10_85 (settle bench),
-against 15 ns asked for. The residue does not ring afterwards.
+tt_1v00_27, 30 ns at ss_0v95_m20 and 15 ns at ff_1v10_85 (settle bench,
+commit a8ec6b0), against 15 ns asked for. The residue does not ring afterwards.
