@@ -39,3 +39,7 @@ Status
 The function and first_frame rows have no figure at ss_0v95_m20 in the
 signed-off deck, and stand in signoff/pending. Neither variant is taken into
 the deck, because neither explains the stop.
+
+The ringing of the stage-2 hold is mended on commit c24e935 (stage-2 hold
+note). The thd bench at ss_0v95_m20 then puts the first frame's X1 within
+0.12 mV of the later frames, but the adc deck has not been run since.

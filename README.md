@@ -39,12 +39,12 @@ stands in `signoff/pending` with its reason.
 | Stage-1 signal gain (1.75 to 1.90, 10 samples a corner) | 1.816 to 1.818 | 1.815 to 1.819 | 1.814 to 1.817 | radix, ra1 | met |
 | Stage-2 signal gain (1.75 to 1.90, 10 samples a corner) | 1.815 to 1.818 | 1.816 to 1.818 | 1.814 to 1.816 | radix, ra2 | met |
 | Sampler offset at X1, mean +-3 sigma, mV (+-5, project row) | -13.5 to +12.8 | sigma 3.9 | sigma 4.7 | radix, smp_offset_mv | missed |
-| Stage-1 settling to 0.1 %, ns (50 at most), schematic | 35.5 | 48.4 | 26.2 | settle, ts_ns | met |
+| Stage-1 settling to 0.1 %, ns (50 at most), schematic | 34.6 | 47.1 | 35.3 | settle, ts_ns (signoff sim on commit a8ec6b0) | met |
 | Stage-1 settling, ns, extracted layout | no value (residue 0.427 V) | 50.54 | no value (residue 0.431 V) | settle in babra_mdac1.toml | missed |
-| Sampler THD on X1, dB (-66 at most) | -85.2 | no figure (X1 0.388 V) | -78.1 | thd, thd_db | missed at ss |
+| Sampler THD on X1, dB (-66 at most) | -82.6 | -80.0 | -76.8 | thd, thd_db (signoff sim on commit a8ec6b0) | met |
 | Comparator offset, mean +-3 sigma, mV (+-8, 30 samples) | -4.64 to +3.56 | | | cmpos, offset_mv | met |
 | Input-referred noise, uV rms (250 at most) | operating point fails | 554, not converged | 715, not converged | noise, vn_uv | missed |
-| Phase margin, worst loop, deg (60 at least) | 61.0 | 68.0 | 57.4 | stab, pm_deg | missed at ff |
+| Phase margin, worst loop, deg (60 at least) | 65.6 | 70.6 | 62.4 | stab, pm_deg (signoff sim on commit a8ec6b0) | met |
 | Bias start-up, % of working point (95 to 105) | 99.9 to 100.0 | 99.9 to 100.0 | 99.9 to 100.0 | startup, iref_pct | met |
 | Calibrated SNDR and SFDR, model radix agreement, calibration engine rows | | | | model, cal benches | not built |
 
@@ -54,9 +54,9 @@ predict; stage 1's spread wider (1.831 to 1.902), because its forced frames
 are the first after reset. The adc bench calibrates to ra1 1.817 and ra2 1.816
 at typical, within 0.1 % of the radix bench, with 6354 codes per volt and a
 largest settled residue of 0.387 V. The planted comparator fault is caught by
-cmp_offset. With its amplitude check off, the thd run at ss_0v95_m20 reads
--50.5 dB (signoff sim thd on commit 0625830), because stage 2 still rings in
-h1. The adc run at typical took 77 minutes of analysis and 35,419 time
+cmp_offset. Before commit c24e935 the thd run at ss_0v95_m20 read -50.5 dB
+with its amplitude check off, because stage 2 rang in h1 (stage-2 hold note).
+The adc run at typical took 77 minutes of analysis and 35,419 time
 points, and the whole of `make test` 89 minutes on 8 cores, both with other
 runs on the machine.
 
