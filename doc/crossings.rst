@@ -131,46 +131,55 @@ ss_0v95_m20 corner, where stage 2 rang through h1.
 
 After the stage-2 hold and opamp changes of commits c24e935 and a8ec6b0
 (1.2 pF on each capture top plate, an earlier clamp bypass, CB at 0.4 pF and
-36 um cascodes), settle and thd were run again on commit a8ec6b0:
+36 um cascodes), settle, stab and thd were run again on commit a8ec6b0:
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
      - settle ts_ns
+     - stab pm_deg
      - thd thd_db
      - X1 amplitude
      - lowest summing node
    * - ss_0v95_85
      - 42.3
+     - 70.3
      - -80.6
      - 0.392 V
      - 46 mV
    * - ff_0v95_m20
      - 26.8
+     - 62.6
      - -82.5
      - 0.393 V
      - 64 mV
    * - sf_0v95_m20
      - 36.5
+     - 67.8
      - -81.6
      - 0.393 V
      - 41 mV
    * - fs_0v95_m20
      - 35.6
+     - 66.3
      - -84.5
      - 0.393 V
      - 51 mV
    * - ss_0v95_m20_rcbcs
      - 35.5
+     - 66.3
      - -82.8
      - 0.392 V
      - 37 mV
    * - ff_1v10_85_rcwcs
      - 40.1
+     - 66.8
      - -78.8
      - 0.393 V
      - 62 mV
+
+Every crossing meets the settle, stability and thd rows.
 
 One crossing failed on the first run: cmpos at ff_0v95_m20 stopped on
 'timestep too small' at 813 ns on node vrp. The deck drove the comparator's
