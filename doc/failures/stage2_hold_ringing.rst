@@ -102,6 +102,11 @@ stab pm_deg, worst loop        65.6 deg     70.6 deg     62.4 deg
 settle ts_ns, worse frame      34.6 ns      47.1 ns      35.3 ns
 =============================  ===========  ===========  ===========
 
+The radix bench at ss_0v95_m20 with 10 mismatch samples on the same commit
+gives ra1 from 1.8153 to 1.8185 and ra2 from 1.8159 to 1.8183. The sampler
+offset at X1 has a sigma of 2.5 mV there, and its mean plus or minus 3 sigma
+spans -7.3 to +7.8 mV, so the project row sampler_offset still misses.
+
 The first-frame question at ff_1v10_85, where the adc bench read the first
 word 12.4 codes off the second, is not this mechanism. In the record of the thd run above at ff_1v10_85,
 the first capture after RSTN gives X0 and X1 within 0.02 mV of a sine fitted
