@@ -38,8 +38,8 @@ ss_0v95_m20 the frame at 5 us showed:
 
 X1 at the end of h1 less X0 at the capture was -2.6 mV in the first frame and
 -4.0 to -4.8 mV in the next three, against -0.27 to -0.32 mV at tt_1v00_27.
-The 2 mV difference between the first frame and the later ones is the 15 codes
-seen between the first two words of the adc copy.
+The 2 mV difference between the first frame and the later ones is about
+13 codes, most of the 15.4 codes between the first two words of the adc copy.
 
 The common-mode loop plays no part. In the capture CM2 is cut off, so each
 half is a loop of its own. No CMFB node exists in babra_ota.
@@ -54,7 +54,7 @@ where one was run.
 ==========================================  =========================  ===========
 Change                                      X1 - X0, frames 3 to 6     thd_db
 ==========================================  =========================  ===========
-none                                        -2.6 to -4.8 mV            -50.5 (CI)
+none                                        -2.6 to -4.8 mV            -50.5 (1)
 XCD 0.3 to 0.2 pF (bypass at 41 ns)         -0.80 to +0.16 mV          not run
 0.6 pF from each Cin top plate to VSS       -3.0 to -3.5 mV            not run
 both, 0.6 pF                                -0.58 to -0.86 mV          -73.8
@@ -62,10 +62,12 @@ both, 1.2 pF                                -0.65 to -0.72 mV          -77.9
 both, 0.6 pF, bypass switches 8 um          -0.55 to -0.82 mV          not run
 ==========================================  =========================  ===========
 
-The earlier bypass alone still left the loop ringing by 5 mV after it
-closed, because the 4 um bypass switch at ss_0v95_m20 is a few hundred ohms,
-which still lets X0 follow CIP at 120 MHz. The shunt capacitor alone damps the
-ringing but keeps the late bypass step.
+(1) With the amplitude check off, signoff sim thd on commit 0625830.
+
+The earlier bypass alone still left the side at the top of the swing ringing
+by 5 mV after it closed, with X0P moving by about 4 mV with CIP, and bypass
+switches of twice the width did not change that. The shunt capacitor alone
+damps the ringing but keeps the late bypass step.
 
 With both and 1.2 pF the full deck gave -77.4 dB at ff_1v10_85 and -82.5 dB at
 tt_1v00_27. The first frame's X1 differs from the later ones by 0.05 mV at
