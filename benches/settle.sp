@@ -8,8 +8,7 @@ Stage-1 residue settling with stage 2 and the comparators as its load
 .param vdd=1.0
 .param half=62.5n edge=0.2n
 .param vcm={0.8*vdd-0.3}
-* Stage-1 input of each frame, so that the residue passes +0.44 V and then -0.44 V at every corner. The held
-* input X1 comes out 5 % short of it at tt_1v00_27 and 14 % short at ff_1v10_85, so it grows above 1 V.
+* Stage-1 input of each frame, a first guess that the first run below raises where the residue falls short
 .param vin={0.48+0.5*max(vdd-1,0)}
 * Half cycles by which stage 1 amplifies longer in each frame, 2 in the records of the final values
 .param holda=0 holdb=0
@@ -95,11 +94,40 @@ XCMP2N out2p out2n vrn vrp vrp vrn vcmr rst2 lat2 c2n c2nb vb vdd 0 babra_cmp
 .control
 set wr_vecnames
 set wr_singlescale
-save ph1 ph2 tg1 out1p out1n out2p out2n xs1.xap.f1 xs1.xap.f2 xs1.xan.f1 xs1.xan.f2
+save ph1 ph2 tg1 out1p out1n out2p out2n smpp_src smpn_src xs1.xap.f1 xs1.xap.f2 xs1.xan.f1 xs1.xan.f2
+
+* INPUT LEVEL
+* The first frame alone sets the input, so that its residue ends at 0.465 V or more and the second, up to
+* 10 mV smaller, still passes 0.44 V. The slope is taken as if the reference gain equalled the signal gain.
+* It is then low by their difference, so the input comes out a little larger than needed, never smaller.
+tran 50p 315n 0 0.2n
+let input = v(smpp_src) - v(smpn_src)
+let held = v(out2p) - v(out2n)
+let residue = v(out1p) - v(out1n)
+meas tran level_in find input at=10n
+meas tran level_x1 find held when v(ph2)=0.45 fall=2
+meas tran level_res find residue when v(ph1)=0.45 fall=3
+let level_new = level_in
+let level_slope = level_res / (level_x1 - 0.2) * level_x1 / level_in
+if level_res < 0.465
+  if level_slope > 0
+    let level_new = level_in + (0.465 - level_res) / level_slope
+  end
+end
+echo "input_v = $&level_new"
+rusage time totiter traniter accept
+alterparam vin = $&level_new
+reset
+
+* FRAMES
 tran 50p 690n 0 0.2n
 let residue = v(out1p) - v(out1n)
 let held = v(out2p) - v(out2n)
-wrdata settle.txt v(ph1) v(ph2) v(tg1) residue held v(xs1.xap.f1) v(xs1.xap.f2) v(xs1.xan.f1) v(xs1.xan.f2)
+let fold_p1 = v(xs1.xap.f1)
+let fold_p2 = v(xs1.xap.f2)
+let fold_n1 = v(xs1.xan.f1)
+let fold_n2 = v(xs1.xan.f2)
+wrdata settle.txt v(ph1) v(ph2) v(tg1) residue held fold_p1 fold_p2 fold_n1 fold_n2
 rusage time totiter traniter accept
 
 * FINAL VALUES

@@ -365,6 +365,7 @@ N_ROW = [device for group in N_GROUPS.values() for device in group]
 nets = ["OUTP", "", "VSS", "", "TOPP", "VRP", "", "SUMP", "", "VCMR", "", "VB", "", "SUMN", "", "VRN", "TOPN", "",
         "VDD", "", "OUTN", ""]
 PAIRS = [("TOPP", "TOPN"), ("SUMP", "SUMN")]
+QUIET_PAIRS = [("VSS", "VDD"), ("VRP", "VRN")]  # the outer neighbours of TOPP and TOPN
 
 
 def original(net):
@@ -484,7 +485,7 @@ via("Metal5", ring_x, track_y["VSS"])
 drops["VSS"].append(ring_x)
 
 # channel tracks and port labels
-for pair in PAIRS:
+for pair in PAIRS + QUIET_PAIRS:
     both = drops[pair[0]] + drops[pair[1]]
     for net in pair:
         drops[net] += [min(both), max(both)]

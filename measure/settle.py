@@ -12,7 +12,7 @@ ACCURACY = 1e-3
 LEVEL = 0.44              # least residue the bench must exercise, differential
 EXTRA_HALF_CYCLES = 2     # the held record amplifies this much longer
 RECOVERED = 0.01          # F1 and F2 back within this of their level at the phase end, V
-FOLDS = ("v(xs1.xap.f1)", "v(xs1.xap.f2)", "v(xs1.xan.f1)", "v(xs1.xan.f2)")
+FOLDS = ("fold_p1", "fold_p2", "fold_n1", "fold_n2")
 
 
 def edges(times, values, threshold):

@@ -112,10 +112,6 @@ XMRSP SUMP RST VCMR VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68
 * reset loop keeps its phase margin under the 4 pF reset load. The output then rests at VCMR plus 3 offsets.
 XMROP OUTP RST GP VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ four times the first cut, as Coff grew from 1 to 3 pF
 XMRGP GP RST VCMR VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-XCWSP SUMP VSS cparasitic c=15f
-XCWTP TOPP VSS cparasitic c=15f
-XCWGP GP VSS cparasitic c=5f
-XCWOP OUTP VSS cparasitic c=30f $ route to the other stage and the comparators
 
 * N HALF
 * Cs, 40 units
@@ -209,8 +205,4 @@ XMTZN TOPN TZ VCMR VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u
 XMRSN SUMN RST VCMR VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMRON OUTN RST GN VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMRGN GN RST VCMR VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-XCWSN SUMN VSS cparasitic c=15f
-XCWTN TOPN VSS cparasitic c=15f
-XCWGN GN VSS cparasitic c=5f
-XCWON OUTN VSS cparasitic c=30f
 .ends babra_mdac1_net

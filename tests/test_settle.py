@@ -54,7 +54,7 @@ def with_folds(table, cutoff):
 def write(folder, table, name="settle.txt"):
     path = os.path.join(folder, name)
     with open(path, "w") as stream:
-        folds = " v(xs1.xap.f1) v(xs1.xap.f2) v(xs1.xan.f1) v(xs1.xan.f2)" if table.shape[1] > 6 else ""
+        folds = " fold_p1 fold_p2 fold_n1 fold_n2" if table.shape[1] > 6 else ""
         stream.write(" time v(ph1) v(ph2) v(tg1) residue held" + folds + "\n")
         for row in table:
             stream.write(" ".join(f"{value:.12e}" for value in row) + "\n")
