@@ -35,3 +35,12 @@ On commit c48e4b5 the two outputs also sit on tracks at the two edges of the
 channel, away from each other, and each opamp group is a copy of the other.
 There the wiring is 197 fF on OUTP and 210 fF on OUTN, with 44 fF between them,
 and X carries 28.0 and 27.7 fF.
+
+We later split the flat GDS of commit f3e7fef at the right edge of the array
+and extracted both parts with Magic alone. All but 0.1 fF of the 44 fF between
+the outputs lies in the array: 5.7 fF between the Metal3 collectors, 1 um
+apart, and most of the rest along the Metal4 bottom-plate lines in the column
+gaps, which pass 0.55 um from the plates of the other output (moving the CM2
+lines to Metal2 removed 12.5 fF of it). The settle bench does not gain from
+removing it (see the note 'Stage-1 settling of the redrawn MDAC at the slow
+corner'), so the array was left as drawn.

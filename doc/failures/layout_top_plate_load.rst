@@ -44,3 +44,11 @@ of that commit reads a radix of 1.704 at tt_1v00_27, 1.716 at ss_0v95_m20 and
 1.677 at ff_1v10_85. Stage 2 must carry the same top-plate load, so its
 schematic estimate (and the one of stage 1 while it is simulated as a
 schematic) should be about 90 fF, not 15 fF.
+
+On commit f3e7fef the two plates still differed by 6.6 fF (TOPP 124.8 fF, TOPN
+118.2 fF). In the channel TOPP had the VSS track two places above it and VRP
+beside it, over its whole length, while the VDD and VRN tracks beside TOPN
+began further right. On commit ef30813 VDD and VRN are drawn over the same
+length as VSS and VRP, and `make layout` gives TOPP 125.0 fF and TOPN 120.6 fF.
+The 4.4 fF left is 1.4 fF to the supplies, 1.1 fF to the reference beside each
+plate and 0.7 fF to VCMR, which we have not traced further.

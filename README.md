@@ -40,7 +40,7 @@ stands in `signoff/pending` with its reason.
 | Stage-2 signal gain (1.75 to 1.90, 10 samples a corner) | 1.815 to 1.818 | 1.816 to 1.818 | 1.814 to 1.816 | radix, ra2 | met |
 | Sampler offset at X1, mean +-3 sigma, mV (+-5, project row) | -13.5 to +12.8 | sigma 3.9 | sigma 4.7 | radix, smp_offset_mv | missed |
 | Stage-1 settling to 0.1 %, ns (50 at most), schematic | 35.5 | 48.4 | 26.2 | settle, ts_ns | met |
-| Stage-1 settling, ns, extracted layout | no value (residue 0.427 V) | 50.54 | no value (residue 0.431 V) | settle in babra_mdac1.toml | missed |
+| Stage-1 settling, ns, extracted layout (signoff sim, commit ef30813) | 35.75 | 50.47 | 26.86 | settle in babra_mdac1.toml | missed at ss |
 | Sampler THD on X1, dB (-66 at most) | -85.2 | no figure (X1 0.388 V) | -78.1 | thd, thd_db | missed at ss |
 | Comparator offset, mean +-3 sigma, mV (+-8, 30 samples) | -4.64 to +3.56 | | | cmpos, offset_mv | met |
 | Input-referred noise, uV rms (250 at most) | operating point fails | 554, not converged | 715, not converged | noise, vn_uv | missed |
@@ -60,10 +60,31 @@ h1. The adc run at typical took 77 minutes of analysis and 35,419 time
 points, and the whole of `make test` 89 minutes on 8 cores, both with other
 runs on the machine.
 
-The drawn stage 1 (layout/babra_mdac1.py, 891.6 x 176.8 um, 1894 fF of
-wiring) has no DRC error and matches its schematic in `signoff extract`;
-signoff's own LVS refuses the schematic's estimated wire loads, which stay
-while the converter's benches still simulate stage 1 from it.
+The drawn stage 1 (layout/babra_mdac1.py, 891.6 x 176.8 um, 1910 fF of
+wiring on commit ef30813) has no DRC error and matches its schematic in
+signoff's LVS. From that commit on, every bench of the converter that holds
+stage 1 simulates its extracted netlist, and its schematic has no estimated
+wire loads. The schematic figures in the table above are from the earlier
+full run and have not been repeated on the extracted stage at every corner.
+
+Each bench that holds stage 1 was run once at tt_1v00_27 on commit ef30813
+with `signoff sim signoff/babra.toml BENCH --corner tt_1v00_27`, with and
+without `--schematic` (radix on its first mismatch sample only). The adc bench
+was only started, to see that its deck reads the extracted netlist. The
+extracted stage makes every run slower:
+
+| Bench | Extracted | Schematic | Time, extracted | Time, schematic |
+|---|---|---|---|---|
+| settle | ts_ns 35.76, 35.59 | ts_ns 35.31, 34.57 | 375 s | 207 s |
+| radix | ra1 1.8087, ra1_ref 1.9368, ra2 1.8170 | ra1 1.8168, ra1_ref 1.8596, ra2 1.8171 | 505 s | 295 s |
+| thd | thd_db -86.1 | thd_db -83.9 | 683 s | 493 s |
+| stab | pm_deg 60.24 at least | pm_deg 60.93 at least | 5.0 min | 2.6 min |
+| noise | stops: the residue2 operating point leaves X0 at 0.399 V | no value: 8 probes not converged | 10.4 min | 3.3 min |
+
+Times are the analysis times in the logs, or the wall time where a log gives
+none, with one other run of ours and other users' runs on the machine. The
+stab bench still breaks stage 1 on its schematic network, so only stage 2's
+loops see the extracted stage, as their load.
 
 ![Stage-1 MDAC layout](doc/layout.png)
 
