@@ -28,6 +28,7 @@ as its schematic (spice/babra_mdac1.spice and spice/babra_ota.spice), and the
 bench's stage-2 load takes the opamp from the deck's own includes. The
 estimated wire loads are gone from the MDAC schematic, since signoff/babra.toml
 now simulates the extracted stage 1 as well. `signoff run
-signoff/babra_mdac1.toml --only faults,lvs -j 1` on that commit matches 224
-devices and 15 ports, and the planted open of one array unit (the layout_open
-fault) fails lvs on a copy.
+signoff/babra_mdac1.toml -j 2` on commit dd208bd passes drc, lvs (224 devices
+and 15 ports) and pex, judges settle_stg1 on the extracted netlist at all three
+corners, and catches the planted open of one array unit (the layout_open fault)
+in lvs on a copy.

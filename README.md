@@ -62,7 +62,8 @@ runs on the machine.
 
 The drawn stage 1 (layout/babra_mdac1.py, 891.6 x 176.8 um, 1910 fF of
 wiring on commit ef30813) has no DRC error and matches its schematic in
-signoff's LVS. From that commit on, every bench of the converter that holds
+signoff's LVS. `signoff run signoff/babra_mdac1.toml -j 2` on commit dd208bd
+ends SIGNOFF OPEN, with settle_stg1 missed only at ss_0v95_m20. From that commit on, every bench of the converter that holds
 stage 1 simulates its extracted netlist, and its schematic has no estimated
 wire loads. The schematic figures in the table above are from the earlier
 full run and have not been repeated on the extracted stage at every corner.
