@@ -42,15 +42,15 @@ OTA_DEVICES = {                  # {a} is the opamp's prefix for its own nets
     "M2": ("pmos", 160.0, 0.4, 32, "{a}F2", "{inp}", "{a}TAIL", "VDD"),
     "M3": ("nmos", 44.0, 2.0, 8, "{a}F1", "{a}NB", "VSS", "VSS"),
     "M4": ("nmos", 44.0, 2.0, 8, "{a}F2", "{a}NB", "VSS", "VSS"),
-    "M14": ("nmos", 24.0, 0.3, 4, "{a}D1", "{a}NC", "{a}F1", "VSS"),
-    "M15": ("nmos", 24.0, 0.3, 4, "{a}X", "{a}NC", "{a}F2", "VSS"),
+    "M14": ("nmos", 36.0, 0.3, 6, "{a}D1", "{a}NC", "{a}F1", "VSS"),
+    "M15": ("nmos", 36.0, 0.3, 6, "{a}X", "{a}NC", "{a}F2", "VSS"),
     "M16": ("pmos", 24.0, 0.5, 4, "{a}D1", "{a}D1", "VDD", "VDD"),
     "M17": ("pmos", 24.0, 0.5, 4, "{a}X", "{a}D1", "VDD", "VDD"),
     "M7": ("pmos", 64.0, 0.5, 16, "{out}", "{a}X", "VDD", "VDD"),
     "M6": ("nmos", 41.4, 2.0, 8, "{out}", "{a}NG", "VSS", "VSS"),
 }
 OTA_PASSIVES = {                 # mim: side, top plate, bottom plate; rppd: resistor, ends
-    "CB": ("mim", 25.6, "{a}X", "{a}NG"),
+    "CB": ("mim", 16.2, "{a}X", "{a}NG"),
     "CC": ("mim", 30.2, "{a}F2", "{out}"),
     "CNB": ("mim", 25.6, "{a}NB", "VSS"),
     "CNC": ("mim", 18.1, "{a}NC", "VSS"),
