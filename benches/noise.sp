@@ -8,6 +8,9 @@ Input-referred noise from .noise runs in the static switch setting of each sampl
 
 * KLU breaks .noise, so the Sparse solver is asked for by name.
 .option sparse
+* At tt_1v00_27 residue2 needs more than the default 100 Newton steps at each gmin step. With fewer, ngspice
+* falls back to a transient operating point that ends before the 1 Mohm SMP path has settled.
+.option itl1=1000
 * Comparator input and storage plates float while their switches are open, so every node gets 1 Tohm.
 .option rshunt=1e12
 
