@@ -68,7 +68,8 @@ XCW6 XN VSS cparasitic c=10f
 
 .subckt babra_smp_amp INN INP OUT RSTI VB VBO VDD VSS
 * INPUT STAGE
-XM5 tail VB VDD VDD sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 4x the 5 uA reference, 20 uA tail
+XM5A tail VB VDD VDD sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 8x the 5 uA reference, 40 uA tail for the pair's noise
+XM5B tail VB VDD VDD sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * Every wide device is split into fingers of 10 um or less, since single fingers of 32 um and more give wrong currents in this model.
 XM1A d1 INN tail VDD sg13_lv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ 80 um2 a side for flicker noise, well on VDD to lift the tail above XM2 drain
 XM1B d1 INN tail VDD sg13_lv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
@@ -99,7 +100,7 @@ XM6B OUT v1 VSS VSS sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=1
 XM9 v1 RSTI VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ holds XM6 off in reset
 
 * MILLER COMPENSATION
-XCC mid v1 cap_cmim w=25.7u l=25.7u $ 1 pF, about 8 MHz loop crossover at 80 deg
+XCC mid v1 cap_cmim w=36.3u l=36.3u $ 2 pF, twice the first cut with twice the tail, so the band stays near 8 MHz
 XRZ mid OUT VSS rppd w=1u l=8u b=0 $ about 2.2 kohm, above 1/gm of XM6 so the zero stays left
 .ends babra_smp_amp
 
