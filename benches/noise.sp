@@ -128,8 +128,8 @@ Rdc18 bat6 xsmp.sumn 1meg noisy=0
 .param wo={22/40} wg={((80*cu+cp)*(1+cg/coff)+cg)/(40*cu)}
 .param wocap=1 wgcap={((62*cu+cp)*(1+cg/coff)+cg)/(31*cu)}
 * The SMP keeps C1 (XP - SUM) + C2 (XP - L2) when its reset opens, and its output then moves by twice
-* that over C1 + C2 (2.79 pF and 3.20 pF).
-.param c1share={2.793/(2.793+3.195)} c2share={3.195/(2.793+3.195)}
+* that over C1 + C2 (5.59 pF and 6.39 pF).
+.param c1share={5.59/(5.59+6.39)} c2share={6.39/(5.59+6.39)}
 
 * capture: stage-2 island, then Cin
 Ecap1 capi1 0 xstg2.xnet.sump xstg2.xnet.sumn 1

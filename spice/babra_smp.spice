@@ -68,8 +68,7 @@ XCW6 XN VSS cparasitic c=10f
 
 .subckt babra_smp_amp INN INP OUT RSTI VB VBO VDD VSS
 * INPUT STAGE
-XM5A tail VB VDD VDD sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 8x the 5 uA reference, 40 uA tail for the pair's noise
-XM5B tail VB VDD VDD sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XM5 tail VB VDD VDD sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 4x the 5 uA reference, 20 uA tail
 * Every wide device is split into fingers of 10 um or less, since single fingers of 32 um and more give wrong currents in this model.
 XM1A d1 INN tail VDD sg13_lv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ 80 um2 a side for flicker noise, well on VDD to lift the tail above XM2 drain
 XM1B d1 INN tail VDD sg13_lv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
@@ -100,7 +99,7 @@ XM6B OUT v1 VSS VSS sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=1
 XM9 v1 RSTI VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ holds XM6 off in reset
 
 * MILLER COMPENSATION
-XCC mid v1 cap_cmim w=36.3u l=36.3u $ 2 pF, twice the first cut with twice the tail, so the band stays near 8 MHz
+XCC mid v1 cap_cmim w=25.7u l=25.7u $ 1 pF, about 8 MHz loop crossover at 80 deg
 XRZ mid OUT VSS rppd w=1u l=8u b=0 $ about 2.2 kohm, above 1/gm of XM6 so the zero stays left
 .ends babra_smp_amp
 
@@ -113,11 +112,11 @@ XR2 XP AMP VSS rppd w=1u l=76u b=0 $ equal to XR1 for unity gain
 XRS AMP OUT VSS rppd w=0.5u l=122u b=0 $ 64 kohm, 85 ns with the capture load, so X0 forgets its start within the track
 
 * LEVEL SHIFT
-XC1 XP SUM cap_cmim w=43.1u l=43.1u $ 2.79 pF, C1/(C1 + C2) = 0.466 puts the track level near 0.8 VDD - 0.3
-XC2 XP L2 cap_cmim w=46.1u l=46.1u $ 3.20 pF
+XC1 XP SUM cap_cmim w=61u l=61u $ 5.59 pF, C1/(C1 + C2) = 0.466 puts the track level near 0.8 VDD - 0.3
+XC2 XP L2 cap_cmim w=65.2u l=65.2u $ 6.39 pF, twice the first cut for the reset noise of XMR0 and XMR2
 XMS2 L2 TRK SUM VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ near 0.1 V with full gate drive, 1 um is ample
-XMR2 L2 RSTIB XP VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ C2 takes XP, not VDD, which halves the pull of the reset drop
-XMR0 SUM RSTI VCMR VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long, for little leakage in track
+XMR2 L2 RSTIB XP VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ C2 takes XP, not VDD, which halves the pull of the reset drop; 4 um for C2's reset time
+XMR0 SUM RSTI VCMR VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ long, for little leakage in track; 2 um for C1's reset time
 
 * PULL-UP
 * Wide, because the long reset under RSTN must leave the same level shift as the short one. With 1 um the
