@@ -44,8 +44,9 @@ XMCN OUTN RSTI CN VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u 
 XMLN CN VBC VCMR VSS sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * CLAMP BYPASS
-* Plain switches close once the ramp is over, so that the clamp ends h1 at about 100 ohm. The current
-* sources alone left about 70 uV of noise on X1. The delay comes from a VB current into XCD, as the ramp does.
+* Plain switches close once the ramp is over, so that the clamp ends h1 at about 130 ohm at typical. The
+* current sources alone left about 70 uV of noise on X1. The delay comes from a VB current into XCD, as the
+* ramp does.
 XMD1 DS VB VDD VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 5 uA
 XMD2 DLY RSTIB DS VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMD3 DLY RSTIB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -115,8 +116,8 @@ XRS AMP OUT VSS rppd w=0.5u l=122u b=0 $ 64 kohm, 85 ns with the capture load, s
 XC1 XP SUM cap_cmim w=61u l=61u $ 5.59 pF, C1/(C1 + C2) = 0.466 puts the track level near 0.8 VDD - 0.3
 XC2 XP L2 cap_cmim w=65.2u l=65.2u $ 6.39 pF, twice the first cut for the reset noise of XMR0 and XMR2
 XMS2 L2 TRK SUM VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ near 0.1 V with full gate drive, 1 um is ample
-XMR2 L2 RSTIB XP VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ C2 takes XP, not VDD, which halves the pull of the reset drop; 4 um for C2's reset time
-XMR0 SUM RSTI VCMR VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ long, for little leakage in track; 2 um for C1's reset time
+XMR2 L2 RSTIB XP VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ C2 takes XP, not VDD, which halves the pull of the reset drop; 4 um for the 6.4 pF of C2
+XMR0 SUM RSTI VCMR VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ long, for little leakage in track; 2 um for the 5.6 pF of C1
 
 * PULL-UP
 * Wide, because the long reset under RSTN must leave the same level shift as the short one. With 1 um the
