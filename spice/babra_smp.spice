@@ -44,9 +44,8 @@ XMCN OUTN RSTI CN VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u 
 XMLN CN VBC VCMR VSS sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * CLAMP BYPASS
-* Plain switches close once the ramp is over, so that the clamp ends h1 at about 130 ohm at typical. The
-* current sources alone left about 70 uV of noise on X1. The delay comes from a VB current into XCD, as the
-* ramp does.
+* Plain switches close once the ramp is over, so that the clamp ends h1 at about 200 ohm. The current
+* sources alone left about 70 uV of noise on X1. The delay comes from a VB current into XCD, as the ramp does.
 XMD1 DS VB VDD VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 5 uA
 XMD2 DLY RSTIB DS VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMD3 DLY RSTIB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -55,8 +54,8 @@ XMD4 DLB DLY VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u p
 XMD5 DLB DLY VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMD6 BYP DLB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMD7 BYP DLB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMBP OUTP BYP VCMR VSS sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 8 um, its noise on X1 goes with its resistance
-XMBN OUTN BYP VCMR VSS sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMBP OUTP BYP VCMR VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMBN OUTN BYP VCMR VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * WIRE LOADS
 XCW1 OUTP VSS cparasitic c=10f
