@@ -71,7 +71,7 @@ Three mechanisms add up.
 - XM1 has its gate on the G node. PSP's induced gate noise (igig) rises with
   the square of frequency and the kit's model does not roll it off, so the
   charge it leaves on Coff is white and its integral grows without bound. A
-  single XM1 on 3 pF (0.73 mS, tt_1v00_27) showed the same with rfmode=1,
+  single XM1 at 30 uA with its gate on 3 pF (0.73 mS, tt_1v00_27) showed the same with rfmode=1,
   which selects psp103_nqs with NQS on and the RF gate resistance: igig gave
   9.2 and 11.8 uV in the decades from 1 to 10 and from 10 to 100 GHz,
   against 8.2 and 11.9 uV with rfmode=0.
@@ -101,9 +101,10 @@ Attempts
   switch currents, gds times the voltage across each switch (from the
   operating point) into an integrator. It is exact for igig but not for the
   switches' own noise, and it failed below 1 MHz: the flicker noise of XM2
-  read 714 uV from 1 kHz to 1 MHz against 5.2 uV in the capacitor probe,
-  because the island charge there is a small difference of large terms and
-  the replica leaves out the switches' gm and junction charge.
+  read 714 uV from 1 kHz to 1 MHz against 5.2 uV in the bench's probe. The
+  island charge there is a small difference of large terms, and we think the
+  replica's error comes from the switches' gm and junction charge, which it
+  leaves out (not checked).
 
 None of these goes into the bench, because none makes every probe converge.
 The way that is left is to take the igig of each island's own input pair

@@ -108,7 +108,11 @@ noise-smp3-tt, in that order.
   fell by about the square root of two, as expected.
 - 8e5e88c widens the clamp bypass switches to 8 um, which gives 129 ohm at
   tt_1v00_27 in the hold setting. Their share fell from 41.0 to 31.3 uV, and
-  the clamp sources and switches beside them fell too.
+  the clamp sources and switches beside them fell too. The stage-2 opamp
+  noise of the hold rose from 363.7 to 372.3 uV, which we put down to the
+  lower resistance under the Cin bottom plates (not checked), so the whole
+  estimate went from 621.1 to 625.5 uV. Commit 822a8ef takes the bypass back to 4 um and keeps
+  the circuit of 9b33864.
 
 The thd bench (``signoff sim signoff/babra.toml thd --corner C``) on the
 same commits:
@@ -127,17 +131,18 @@ f66c884    ff_1v10_85   no figure, 0.3865 V
 
 At ss_0v95_m20 the row had no figure before these changes either (0.388 V on
 commit f7352c0, because stage 2 still rings in h1). The wider bypass took X1
-there from 0.3879 to 0.3872 V, further from the bench's level, and we have
-not found why. The supply current is the
-thd bench's own measure of the sampler. The power row and the sampler_offset
-row (radix bench, ten mismatch samples) were not run for these commits.
+there from 0.3879 to 0.3872 V, further from the bench's level. The supply
+current is the thd bench's own measure of the sampler. The power row and the
+sampler_offset row (radix bench, ten mismatch samples) were not run for these
+commits.
 
 Status
 ------
 
-The sampler stays well above its 90 uV. XRS alone is 78 uV and is the kT/C
-of the capture, which the plan books under the capture on Cin, so the
-sampler's own part at 9b33864 is about 151 uV. The amplifier is the largest
-term left. A larger pair current with the same band lowered it but lost
-amplitude at X1, and its flicker noise, with that of the loads, does not
+The sampler stays well above the 90 uV of its budget. XRS alone is 78 uV and
+is the kT/C of the capture, which the BABRA architecture (Budgets, Noise)
+books under the capture on Cin, so the sampler's
+own part at 9b33864 (and 822a8ef) is about 151 uV. The amplifier is the
+largest term left. A larger pair current with the same band lowered it but
+lost amplitude at X1, and its flicker noise, with that of the loads, does not
 scale with current.
