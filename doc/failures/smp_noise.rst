@@ -108,11 +108,16 @@ noise-smp3-tt, in that order.
   fell by about the square root of two, as expected.
 - 8e5e88c widens the clamp bypass switches to 8 um, which gives 129 ohm at
   tt_1v00_27 in the hold setting. Their share fell from 41.0 to 31.3 uV, and
-  the clamp sources and switches beside them fell too. The stage-2 opamp
-  noise of the hold rose from 363.7 to 372.3 uV, which we put down to the
-  lower resistance under the Cin bottom plates (not checked), so the whole
-  estimate went from 621.1 to 625.5 uV. Commit 822a8ef takes the bypass back to 4 um and keeps
-  the circuit of 9b33864.
+  the clamp sources and switches beside them fell too. The stage-2 opamp noise
+  of the hold rose from 363.7 to 372.3 uV, which we put down to the lower
+  resistance under the Cin bottom plates (not checked), so the whole estimate
+  went from 621.1 to 625.5 uV. Commit 822a8ef takes the bypass back to 4 um
+  and keeps the circuit of 9b33864.
+
+On 822a8ef the sampler reads 150.9 uV at ss_0v95_m20 and 195.2 uV at
+ff_1v10_85 (runs noise-smp4-ss and noise-smp4-ff), against 163.6 uV at
+ss_0v95_m20 on 88c9198 (run noise-itl-ss_0v95_m20). The whole estimate reads
+550.0 and 709.9 uV there, against 553.6 uV at ss_0v95_m20 before.
 
 The thd bench (``signoff sim signoff/babra.toml thd --corner C``) on the
 same commits:
