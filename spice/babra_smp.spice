@@ -112,11 +112,11 @@ XR2 XP AMP VSS rppd w=1u l=76u b=0 $ equal to XR1 for unity gain
 XRS AMP OUT VSS rppd w=0.5u l=122u b=0 $ 64 kohm, 85 ns with the capture load, so X0 forgets its start within the track
 
 * LEVEL SHIFT
-XC1 XP SUM cap_cmim w=43.1u l=43.1u $ 2.79 pF, C1/(C1 + C2) = 0.466 puts the track level near 0.8 VDD - 0.3
-XC2 XP L2 cap_cmim w=46.1u l=46.1u $ 3.20 pF
+XC1 XP SUM cap_cmim w=61u l=61u $ 5.59 pF, C1/(C1 + C2) = 0.466 puts the track level near 0.8 VDD - 0.3
+XC2 XP L2 cap_cmim w=65.2u l=65.2u $ 6.39 pF, twice the first cut for the reset noise of XMR0 and XMR2
 XMS2 L2 TRK SUM VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ near 0.1 V with full gate drive, 1 um is ample
-XMR2 L2 RSTIB XP VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ C2 takes XP, not VDD, which halves the pull of the reset drop
-XMR0 SUM RSTI VCMR VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long, for little leakage in track
+XMR2 L2 RSTIB XP VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ C2 takes XP, not VDD, which halves the pull of the reset drop; 4 um for the 6.4 pF of C2
+XMR0 SUM RSTI VCMR VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ long, for little leakage in track; 2 um for the 5.6 pF of C1
 
 * PULL-UP
 * Wide, because the long reset under RSTN must leave the same level shift as the short one. With 1 um the
