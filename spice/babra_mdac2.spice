@@ -155,9 +155,9 @@ XMRSP SUMP RST VCMR VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68
 XMROP OUTP RST GP VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ four times the first cut, as Coff grew from 1 to 3 pF
 XMRGP GP RST VCMR VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XCWSP SUMP VSS cparasitic c=15f
-* The top plate carries what the drawn stage 1 extracts on its own (about 120 fF), so the reference gain
-* stands as far above the signal gain in both stages and the forced frames calibrate both alike.
-XCWTP TOPP VSS cparasitic c=120f
+* Sized so the reference gain stands as far above the signal gain as in the drawn stage 1 (about 6 % at
+* tt_1v00_27), and the forced frames calibrate both stages alike. 120 fF, the extracted top plate, gave 8.8 %.
+XCWTP TOPP VSS cparasitic c=75f
 XCWCP CIP VSS cparasitic c=15f
 * While the sampler clamp pulls SP down by its current source, SP floats and Cin no longer loads the summing
 * node, so the capture loop ran at a feedback factor near 0.9 and rang through h1 at ss_0v95_m20. XCDP keeps
@@ -294,7 +294,7 @@ XMRSN SUMN RST VCMR VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68
 XMRON OUTN RST GN VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMRGN GN RST VCMR VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XCWSN SUMN VSS cparasitic c=15f
-XCWTN TOPN VSS cparasitic c=120f
+XCWTN TOPN VSS cparasitic c=75f
 XCWCN CIN VSS cparasitic c=15f
 XCDN CIN VSS cap_cmim w=28u l=28u
 XCWGN GN VSS cparasitic c=5f
