@@ -33,6 +33,32 @@ misses the function row at the slow corner even where the deck runs, through
 the stage-2 hold that still rings in h1 (as in the thd bench at the same
 corner).
 
+Later runs
+----------
+
+Copies of the signoff deck at ss_0v95_m20 on commit f3e7fef, with every node
+saved up to the stop, kept outside the project:
+
+- The stop repeats at exactly 3.13279 us, 2.8 ns after PH1 rises, while the
+  latches of CMP2P and CMP2N regenerate. The last accepted steps are about
+  0.5 ns, and then the step falls to 1.25e-20 s at once. No node is outside
+  the rails.
+- With 1 Tohm shunts instead of 1 Gohm the deck stops earlier, at 1.196 us,
+  4 ns after a PH2 edge, while the CMP1P and CMP1N latches regenerate.
+- With itl4=100 instead of 10 it stops at the same 3.13279 us.
+- With reltol 1e-4 instead of 2e-4 it ran through: err_lsb 4.70,
+  ra1 calibrated to 1.825 and ra2 to 1.831, 1.18 mW, 5148 s of analysis
+  and 50,110 time points. That circuit still had the ringing stage-2 hold.
+
+Node vrp is the first node of the deck that no source fixes, and a step that
+fails however small it gets points to a device evaluation rather than to step
+control, so vrp is probably only where the convergence test first looks.
+
+On the tree of commit d5ed06e (the stage-2 hold and opamp changes, stage 1
+from its schematic) with the deck at reltol 1e-4, signoff sim adc at
+tt_1v00_27 stopped the same way at 6.636 us, 5.6 ns after a PH1 edge so the tighter
+tolerance is no mend, and the deck was put back to 2e-4.
+
 Status
 ------
 
@@ -42,4 +68,5 @@ the deck, because neither explains the stop.
 
 The ringing of the stage-2 hold is mended on commit c24e935 (stage-2 hold
 note). The thd bench at ss_0v95_m20 then puts the first frame's X1 within
-0.12 mV of the later frames, but the adc deck has not been run since.
+0.12 mV of the later frames. The stop itself is not explained, and the device
+whose evaluation fails has not been found.
