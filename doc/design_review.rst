@@ -168,8 +168,8 @@ as changed after it.
      - A per-event noise budget with its conditions. Done so far: sinks
        ratioed to the tail, decoupled bias nodes, Coff of 3 pF. Not yet: the
        reset level with a noise gain of 1 (the unity-gain reset rang), Cc of
-       1.6 pF (1.35 pF holds settling at ss_0v95_m20), a quieter sampler
-       (182 uV).
+       1.6 pF (1.35 pF holds settling at ss_0v95_m20), a sampler near
+       90 uV (C1 and C2 doubled took it from 185 to 171 uV at tt_1v00_27).
      - noise at every corner prints each event's share and the last
        decade's part, and fails while a probe has not converged (pending)
    * - D3
@@ -180,7 +180,9 @@ as changed after it.
      - ra1 and ra2 are slopes between two D = 0 frames through the real
        sampler, capture and hold; the forced frames' gains print beside them
        as ra1_ref and ra2_ref. Stage 2 carries a dummy of stage 1's zero
-       switch.
+       switch, and its top-plate wire estimate gives it the ratio of
+       reference gain to signal gain that the drawn stage 1 extracts
+       (1.0598 against 1.0591 at tt_1v00_27).
      - radix prints ra1, ra2, ra1_ref, ra2_ref and their ratios
    * - D4
      - THD was judged on the sampler output with a resistor standing in for
@@ -188,7 +190,11 @@ as changed after it.
        third harmonic.
      - high
      - thd_db is taken from X1 at the end of h1 with the real stages and
-       comparators.
+       comparators. The clamp's ramp first cut the third harmonic at ff to
+       about -78 dB. At ss_0v95_m20 the stage-2 hold then rang through h1,
+       because X0 floats while the clamp ramps and the capture loop's
+       feedback factor rose to about 0.9. 1.2 pF from each capture top plate
+       to VSS and an earlier clamp bypass mend it (stage-2 hold note).
      - thd at every corner, with the amplitude of X1 printed and checked
    * - D5
      - The settle bench reached residues of 0.35 to 0.43 V and read its final
@@ -220,8 +226,10 @@ as changed after it.
      - The first word after RSTN was 42 codes off the second at
        ss_0v95_m20.
      - medium
-     - Mended with the capture ringing of D1; the two words must agree
-       within 5 codes at every corner.
+     - Mended with the capture ringing of D1 and the stage-2 hold; the two
+       words must agree within 5 codes at every corner. They agree within
+       1.0 code at tt_1v00_27 and ff_1v10_85, and differ by 10 codes at
+       ss_0v95_m20 (pending).
      - adc first_frame_codes, project row first_frame
    * - D9
      - residue_max_v took the peak over all time, switching spikes included.

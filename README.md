@@ -24,68 +24,46 @@ radices are measured with forced frames and the code is rebuilt with them.
 
 ## Results
 
-The whole converter runs in transistors at three corners, the opamp, sampler
-and benches have been redesigned after the review of the first cut, and the
-stage-1 MDAC is drawn. Figures are from `make test` on a clean clone of commit
-f7352c0 (the schematic, with junction areas and estimated wire loads) unless a
-row names another run; the commits after it change documents only. Every miss
-stands in `signoff/pending` with its reason.
+The whole converter runs in transistors at three corners, with stage 1
+simulated from the extraction of its layout and the other blocks from their
+schematics (junction areas and estimated wire loads). Figures are from
+`make test` on a clean clone of commit 5b9a776 (96 minutes on 8 cores) unless
+a row names another run; the commits after it change only documents and
+signoff/pending. Every miss stands in `signoff/pending` with its reason.
 
 | Row (limit) | tt_1v00_27 | ss_0v95_m20 | ff_1v10_85 | Bench, figure | Status |
 |---|---|---|---|---|---|
-| Largest conversion error, 10-bit LSB (1 at most) | 0.12 | run stops at 3.13 us | 1.75 | adc, err_lsb | missed at ss and ff |
-| Power, mW (2 at most, typical only) | 1.81 | | | adc, power_mw | met |
-| First word against the second, codes (5 at most, project row) | 0 | run stops | 12.4 | adc, first_frame_codes | missed at ss and ff |
-| Stage-1 signal gain (1.75 to 1.90, 10 samples a corner) | 1.816 to 1.818 | 1.815 to 1.819 | 1.814 to 1.817 | radix, ra1 | met |
-| Stage-2 signal gain (1.75 to 1.90, 10 samples a corner) | 1.815 to 1.818 | 1.816 to 1.818 | 1.814 to 1.816 | radix, ra2 | met |
-| Sampler offset at X1, mean +-3 sigma, mV (+-5, project row) | -13.5 to +12.8 | sigma 3.9 | sigma 4.7 | radix, smp_offset_mv | missed |
-| Stage-1 settling to 0.1 %, ns (50 at most), schematic | 34.6 | 47.1 | 35.3 | settle, ts_ns (signoff sim on commit a8ec6b0) | met |
-| Stage-1 settling, ns, extracted layout (signoff sim, commit ef30813, opamp before a8ec6b0) | 35.75 | 50.47 | 26.86 | settle in babra_mdac1.toml | missed at ss |
-| Sampler THD on X1, dB (-66 at most) | -82.6 | -80.0 | -76.8 | thd, thd_db (signoff sim on commit a8ec6b0) | met |
+| Largest conversion error, 10-bit LSB (1 at most) | 12.88 | 9.07 | 18.19 | adc, err_lsb | missed (gain 7 % low) |
+| Power, mW (2 at most, typical only) | 1.83 | | | adc, power_mw | met |
+| First word against the second, codes (5 at most, project row) | 0 | 9.99 | 1.0 | adc, first_frame_codes | missed at ss |
+| Stage-1 signal gain (1.75 to 1.90, 10 samples a corner) | 1.807 to 1.810 | 1.809 to 1.811 | 1.803 to 1.806 | radix, ra1 | met |
+| Stage-2 signal gain (1.75 to 1.90, 10 samples a corner) | 1.815 to 1.818 | 1.816 to 1.818 | 1.812 to 1.815 | radix, ra2 | met |
+| Sampler offset at X1, mean +-3 sigma, mV (+-5, project row) | -7.81 to +7.87 | -7.33 to +7.66 | -9.04 to +8.13 | radix, smp_offset_mv | missed |
+| Stage-1 settling to 0.1 %, ns (50 at most), extracted | 35.73 | 48.78 | 27.17 | settle, ts_ns | met |
+| Sampler THD on X1, dB (-66 at most) | -82.6 | -80.3 | -76.4 | thd, thd_db | met |
 | Comparator offset, mean +-3 sigma, mV (+-8, 30 samples) | -4.64 to +3.56 | | | cmpos, offset_mv | met |
-| Input-referred noise, uV rms (250 at most) | operating point fails | 554, not converged | 715, not converged | noise, vn_uv | missed |
-| Phase margin, worst loop, deg (60 at least) | 65.6 | 70.6 | 62.4 | stab, pm_deg (signoff sim on commit a8ec6b0) | met |
-| Bias start-up, % of working point (95 to 105) | 99.9 to 100.0 | 99.9 to 100.0 | 99.9 to 100.0 | startup, iref_pct | met |
+| Input-referred noise, uV rms (250 at most) | 627, not converged | 555, not converged | 722, not converged | noise, vn_uv | missed |
+| Phase margin, worst loop, deg (60 at least) | 65.5 | 69.8 | 62.1 | stab, pm_deg | met |
+| Bias start-up, % of working point (95 to 105) | 99.95 to 100.0 | 99.93 to 100.0 | 99.96 to 100.0 | startup, iref_pct | met |
 | Calibrated SNDR and SFDR, model radix agreement, calibration engine rows | | | | model, cal benches | not built |
 
-Other figures of the same run: stage 2's forced frames give a reference gain
-of 1.854 to 1.859, 2.2 % above its signal gain, as the top-plate parasitics
-predict; stage 1's spread wider (1.831 to 1.902), because its forced frames
-are the first after reset. The adc bench calibrates to ra1 1.817 and ra2 1.816
-at typical, within 0.1 % of the radix bench, with 6354 codes per volt and a
-largest settled residue of 0.387 V. The planted comparator fault is caught by
-cmp_offset. Before commit c24e935 the thd run at ss_0v95_m20 read -50.5 dB
-with its amplitude check off, because stage 2 rang in h1 (stage-2 hold note).
-The adc run at typical took 77 minutes of analysis and 35,419 time
-points, and the whole of `make test` 89 minutes on 8 cores, both with other
-runs on the machine.
+The conversion error is a gain error. The extracted top plates of stage 1
+carry about 125 fF, which lifts its reference gain 5.9 % above its signal
+gain, and stage 2's top-plate estimate was raised to give the same ratio, so
+the forced frames calibrate both stages alike (ra1 1.809 and ra2 1.818 at
+typical, against 1.808 and 1.816 from the radix bench). The calibrated code
+then has 6128 codes per volt at typical in a free fit, 7.0 % under the
+nominal 6590 and outside the fit's 5 % bound, while its largest error with
+the gain left free is 0.26 LSB (0.20 LSB at ff_1v10_85, 2.92 LSB at
+ss_0v95_m20, where the first word is 10 codes off). On the schematic stage 1
+at the last stop the same row read 0.12 LSB. The planted comparator fault is
+caught by cmp_offset. The adc runs took 4533 s (tt), 5221 s (ss) and 4506 s
+(ff) of analysis, three at once beside the other benches.
 
-The drawn stage 1 (layout/babra_mdac1.py, 891.6 x 176.8 um, 1910 fF of
-wiring on commit ef30813) has no DRC error and matches its schematic in
-signoff's LVS. `signoff run signoff/babra_mdac1.toml -j 2` on commit dd208bd
-ends SIGNOFF OPEN, with settle_stg1 missed only at ss_0v95_m20. From that commit on, every bench of the converter that holds
-stage 1 simulates its extracted netlist, and its schematic has no estimated
-wire loads. The schematic figures in the table above are from the earlier
-full run and have not been repeated on the extracted stage at every corner.
-
-Each bench that holds stage 1 was run once at tt_1v00_27 on commit ef30813
-with `signoff sim signoff/babra.toml BENCH --corner tt_1v00_27`, with and
-without `--schematic` (radix on its first mismatch sample only). The adc bench
-was only started, to see that its deck reads the extracted netlist. The
-extracted stage makes every run slower:
-
-| Bench | Extracted | Schematic | Time, extracted | Time, schematic |
-|---|---|---|---|---|
-| settle | ts_ns 35.76, 35.59 | ts_ns 35.31, 34.57 | 375 s | 207 s |
-| radix | ra1 1.8087, ra1_ref 1.9368, ra2 1.8170 | ra1 1.8168, ra1_ref 1.8596, ra2 1.8171 | 505 s | 295 s |
-| thd | thd_db -86.1 | thd_db -83.9 | 683 s | 493 s |
-| stab | pm_deg 60.24 at least | pm_deg 60.93 at least | 5.0 min | 2.6 min |
-| noise | stops: the residue2 operating point leaves X0 at 0.399 V | no value: 8 probes not converged | 10.4 min | 3.3 min |
-
-Times are the analysis times in the logs, or the wall time where a log gives
-none, with one other run of ours and other users' runs on the machine. The
-stab bench still breaks stage 1 on its schematic network, so only stage 2's
-loops see the extracted stage, as their load.
+The drawn stage 1 (layout/babra_mdac1.py, 878.2 x 176.8 um) has no DRC
+error and matches its schematic in signoff's LVS, its extracted settling is
+met at every corner (35.70, 48.74 and 27.17 ns in
+signoff/babra_mdac1.toml), and the planted open is caught by LVS.
 
 ![Stage-1 MDAC layout](doc/layout.png)
 
