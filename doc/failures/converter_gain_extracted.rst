@@ -1,0 +1,49 @@
+Converter gain with the extracted stage 1
+=========================================
+
+What failed
+-----------
+
+The first whole run with stage 1 simulated from its layout (make test on a
+clean clone of commit 5b9a776) missed function_tt with 12.88 LSB at
+tt_1v00_27, where the schematic stage 1 had read 0.12 LSB at the last stop.
+The function row read 9.07 LSB at ss_0v95_m20 and 18.19 LSB at ff_1v10_85.
+
+Cause
+-----
+
+The error is a gain error. The fit bounds the gain to 5 % of the nominal
+6590 codes per volt, and a free fit of the same words gives:
+
+===========  ==============  ===================  =========================
+Corner       codes per volt  under the nominal    largest error, free gain
+===========  ==============  ===================  =========================
+tt_1v00_27   6128            7.0 %                0.26 LSB
+ss_0v95_m20  6142            6.8 %                2.92 LSB (first word)
+ff_1v10_85   6076            7.8 %                0.20 LSB
+===========  ==============  ===================  =========================
+
+The drawn array puts about 125 fF on each stage-1 top plate (signoff
+extract). The reference is driven onto the top plates, while the signal
+reaches them through the unit capacitors, so the parasitic lifts the
+reference gain above the signal gain. The radix bench at tt_1v00_27 read the
+ratio as 1.071 on the extracted stage against 1.024 on its schematic (commit
+ef30813, mismatch sample 1). Forced frames weigh each decision by the
+reference step, so the calibrated code comes out smaller than the input by
+that ratio.
+
+With stage 2's top plates at their old 15 fF estimate the two stages would
+have calibrated with different ratios. We raised stage 2's estimate to 75 fF
+so both stand at about 1.059 (1.0591 and 1.0598, signoff sim radix at
+tt_1v00_27 on commit e56f9e4; 120 fF gave 1.088). The calibrated radices then
+agree with the signal gains (ra1 1.809 and ra2 1.818 at tt_1v00_27, against
+1.808 and 1.816 from the radix bench) and the code stays linear, but its gain
+is about 7 % low.
+
+Fix
+---
+
+Not made yet. The top-plate parasitic of the drawn array has to come down
+(its wiring and the switch junctions on the top-plate nets), or the ratio be
+set by design so the gain returns to nominal. function_tt and function stand
+in signoff/pending until then.
