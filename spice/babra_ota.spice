@@ -27,7 +27,8 @@ XM17 X D1 VDD VDD sg13_lv_pmos w=24u l=0.5u ng=4 as=4.68p ad=4.08p ps=31.56u pd=
 * CLASS-AB OUTPUT STAGE
 XM7 OUT X VDD VDD sg13_lv_pmos w=64u l=0.5u ng=16 as=11.6p ad=10.4p ps=79.5u pd=69.3u $ wide, so X sits high enough for XM15
 XM6 OUT NG VSS VSS sg13_lv_nmos w=41.4u l=2u ng=8 as=7.45p ad=7.04p ps=51.5u pd=47.3u $ 12 replica units at rest
-* X drives the sink through CB, and RB gives NG its DC level from NB with a time constant of about 0.3 us.
+* X drives the sink through CB, and RB gives NG its DC level from NB. RB with CB alone is 0.16 us, long against a
+* half cycle, and the gate of XM6 adds to it.
 XCB X NG cap_cmim w=16.2u l=16.2u $ 0.4 pF, since 1 pF loaded X and cost 3 deg at ff_1v10_85
 XRB NB NG VSS rppd w=0.5u l=800u b=0 $ about 400 kohm
 
