@@ -9,7 +9,7 @@ import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
 
 # SIZES OF THE SCHEMATIC
 UNIT = 5.11                      # cap_cmim side, 40 fF
-CS_UNITS, CM1_UNITS, CM2_UNITS = 40, 31, 9
+CS_UNITS, CX_UNITS, CM1_UNITS, CM2_UNITS = 38, 2, 31, 9
 ARRAY_COLUMNS, ARRAY_ROWS = 16, 10
 COFF = 44.3
 RB_WIDTH, RB_LENGTH, RB_BENDS = 0.5, 800.0, 31
@@ -249,9 +249,11 @@ CM2_PLACES = {                   # (column, row) of the CM2 units, near common c
     "SUMP": [(1, 1), (1, 8), (13, 1), (13, 8), (6, 3), (6, 6), (10, 3), (10, 6), (6, 4)],
     "SUMN": [(14, 8), (14, 1), (2, 8), (2, 1), (9, 6), (9, 3), (5, 6), (5, 3), (9, 5)],
 }
+# Cx sits at the ends of two Cs columns, under its summing net's bus, so the Cs strip above or below it stays whole.
+CX_PLACES = {"SUMP": [(7, 9), (11, 9)], "SUMN": [(8, 0), (4, 0)]}
 BOTTOM_LINES = {"INP": -1.3, "OUTP": -1.3, "INN": UNIT + 1.3, "OUTN": UNIT + 1.3}   # x in the unit
 BOTTOM_COLLECTOR_Y = {"INP": -1.5, "OUTP": -3.0, "OUTN": -4.5, "INN": -6.0}   # each input beside its own output
-TOP_BUS_ROWS = {"TOPP": 1, "SUMP": 3, "SUMN": 6, "TOPN": 8}
+TOP_BUS_ROWS = {"TOPP": 8, "SUMP": 9, "SUMN": 0, "TOPN": 1}
 ARRAY_RIGHT = (ARRAY_COLUMNS + 1) * PITCH_X + UNIT + 2.5
 BOTTOM_BUS_X = {net: ARRAY_RIGHT + offset for net, offset in (("INN", 0.5), ("OUTN", 1.5), ("OUTP", 2.5), ("INP", 3.5))}
 TOP_RISER_X = {net: ARRAY_RIGHT + offset for net, offset in (("TOPP", 6.0), ("SUMP", 12.0), ("SUMN", 18.0), ("TOPN", 24.0))}
@@ -267,6 +269,13 @@ def bottom_net(column, row):
     return other if (column, row) in CM2_PLACES[net] else own
 
 
+def top_net(column, row):
+    for net, places in CX_PLACES.items():
+        if (column, row) in places:
+            return net
+    return COLUMN_NETS[column]
+
+
 def unit_origin(column, row):
     """Lower left corner of a unit; the dummy ring takes column and row -1 and the last plus one."""
     return (column + 1) * PITCH_X, (row + 1) * PITCH_Y
@@ -279,14 +288,16 @@ for column in range(ARRAY_COLUMNS):
         x, y = unit_origin(column, row)
         place(unit, x, y)
         net = bottom_net(column, row)
-        counts[COLUMN_NETS[column], net] = counts.get((COLUMN_NETS[column], net), 0) + 1
+        counts[top_net(column, row), net] = counts.get((top_net(column, row), net), 0) + 1
         line_x = x + BOTTOM_LINES[net]
         box("Metal5", min(line_x, x + UNIT / 2) - 0.35, y + UNIT / 2 - 0.4, max(line_x, x + UNIT / 2) + 0.35, y + UNIT / 2 + 0.4)
         via("Metal4", line_x, y + UNIT / 2)
-    x, y0 = unit_origin(column, 0)
-    _, y1 = unit_origin(column, ARRAY_ROWS - 1)
+    rows = [row for row in range(ARRAY_ROWS) if top_net(column, row) == COLUMN_NETS[column]]
+    x, y0 = unit_origin(column, rows[0])
+    _, y1 = unit_origin(column, rows[-1])
     box("TopMetal1", x + 0.035, y0 + 0.035, x + UNIT - 0.035, y1 + UNIT - 0.035)
-expected = {("TOPP", "INP"): CS_UNITS, ("TOPN", "INN"): CS_UNITS, ("SUMP", "OUTP"): CM1_UNITS,
+expected = {("TOPP", "INP"): CS_UNITS, ("TOPN", "INN"): CS_UNITS, ("SUMP", "INP"): CX_UNITS, ("SUMN", "INN"): CX_UNITS,
+            ("SUMP", "OUTP"): CM1_UNITS,
             ("SUMP", "OUTN"): CM2_UNITS, ("SUMN", "OUTN"): CM1_UNITS, ("SUMN", "OUTP"): CM2_UNITS}
 assert counts == expected, counts
 
@@ -325,8 +336,8 @@ for net, row in TOP_BUS_ROWS.items():
     _, y = unit_origin(0, row)
     bus_y = y + UNIT / 2
     box("TopMetal2", PITCH_X, bus_y - 1.0, max(TOP_RISER_X.values()) + 2.0, bus_y + 1.0)
-    for column, column_net in enumerate(COLUMN_NETS):
-        if column_net == net:
+    for column in range(ARRAY_COLUMNS):
+        if top_net(column, row) == net:
             via("TopMetal1", unit_origin(column, 0)[0] + UNIT / 2, bus_y)
     via("TopMetal1", TOP_RISER_X[net], bus_y)
 
@@ -504,6 +515,7 @@ if len(sys.argv) > 2:
     view = lay.LayoutView()
     view.load_layout(gds, True)
     view.load_layer_props(os.path.join(KIT, "tech", "sg13g2.lyp"))
+    view.set_config("text-visible", "false")
     view.max_hier()
     view.zoom_fit()
     view.save_image(sys.argv[2], 1400, 330)

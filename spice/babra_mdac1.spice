@@ -19,7 +19,7 @@ XAN VCMR GN OUTN VB VDD VSS babra_ota
 .subckt babra_mdac1_net INP INN OUTP OUTN GP GN VRP VRN VCMR RST TG TH TL TZ VSS
 
 * P HALF
-* Cs, 40 units, so that Cs/(CM1 - CM2) = 1.818
+* Cs, 38 units, so that (Cs + Cx)/(CM1 - CM2) = 1.818
 XCSP0 TOPP INP cap_cmim w=5.11u l=5.11u
 XCSP1 TOPP INP cap_cmim w=5.11u l=5.11u
 XCSP2 TOPP INP cap_cmim w=5.11u l=5.11u
@@ -58,8 +58,10 @@ XCSP34 TOPP INP cap_cmim w=5.11u l=5.11u
 XCSP35 TOPP INP cap_cmim w=5.11u l=5.11u
 XCSP36 TOPP INP cap_cmim w=5.11u l=5.11u
 XCSP37 TOPP INP cap_cmim w=5.11u l=5.11u
-XCSP38 TOPP INP cap_cmim w=5.11u l=5.11u
-XCSP39 TOPP INP cap_cmim w=5.11u l=5.11u
+* Cx, 2 units from the input straight to the summing node. They carry the signal but no reference,
+* and so balance the reference charge that the top plates' wiring and switches hold.
+XCXP0 SUMP INP cap_cmim w=5.11u l=5.11u
+XCXP1 SUMP INP cap_cmim w=5.11u l=5.11u
 * CM1, 31 units from the own output
 XCM1P0 SUMP OUTP cap_cmim w=5.11u l=5.11u
 XCM1P1 SUMP OUTP cap_cmim w=5.11u l=5.11u
@@ -92,7 +94,7 @@ XCM1P27 SUMP OUTP cap_cmim w=5.11u l=5.11u
 XCM1P28 SUMP OUTP cap_cmim w=5.11u l=5.11u
 XCM1P29 SUMP OUTP cap_cmim w=5.11u l=5.11u
 XCM1P30 SUMP OUTP cap_cmim w=5.11u l=5.11u
-* CM2, 9 units from the other output, so that Cs/(CM1 + CM2) = 1
+* CM2, 9 units from the other output, so that (Cs + Cx)/(CM1 + CM2) = 1
 XCM2P0 SUMP OUTN cap_cmim w=5.11u l=5.11u
 XCM2P1 SUMP OUTN cap_cmim w=5.11u l=5.11u
 XCM2P2 SUMP OUTN cap_cmim w=5.11u l=5.11u
@@ -114,7 +116,7 @@ XMROP OUTP RST GP VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u 
 XMRGP GP RST VCMR VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
 * N HALF
-* Cs, 40 units
+* Cs, 38 units
 XCSN0 TOPN INN cap_cmim w=5.11u l=5.11u
 XCSN1 TOPN INN cap_cmim w=5.11u l=5.11u
 XCSN2 TOPN INN cap_cmim w=5.11u l=5.11u
@@ -153,8 +155,9 @@ XCSN34 TOPN INN cap_cmim w=5.11u l=5.11u
 XCSN35 TOPN INN cap_cmim w=5.11u l=5.11u
 XCSN36 TOPN INN cap_cmim w=5.11u l=5.11u
 XCSN37 TOPN INN cap_cmim w=5.11u l=5.11u
-XCSN38 TOPN INN cap_cmim w=5.11u l=5.11u
-XCSN39 TOPN INN cap_cmim w=5.11u l=5.11u
+* Cx, 2 units
+XCXN0 SUMN INN cap_cmim w=5.11u l=5.11u
+XCXN1 SUMN INN cap_cmim w=5.11u l=5.11u
 * CM1, 31 units from the own output
 XCM1N0 SUMN OUTN cap_cmim w=5.11u l=5.11u
 XCM1N1 SUMN OUTN cap_cmim w=5.11u l=5.11u

@@ -26,7 +26,7 @@ XAN VCMR GN OUTN VB VDD VSS babra_ota
 .subckt babra_mdac2_net INP INN SP SN OUTP OUTN GP GN VRP VRN VCMR RST TG TH TL CAP CINC VSS
 
 * P HALF
-* Cs, 40 units, so that Cs/(CM1 - CM2) = 1.818
+* Cs, 38 units, so that (Cs + Cx)/(CM1 - CM2) = 1.818
 XCSP0 TOPP INP cap_cmim w=5.11u l=5.11u
 XCSP1 TOPP INP cap_cmim w=5.11u l=5.11u
 XCSP2 TOPP INP cap_cmim w=5.11u l=5.11u
@@ -65,8 +65,10 @@ XCSP34 TOPP INP cap_cmim w=5.11u l=5.11u
 XCSP35 TOPP INP cap_cmim w=5.11u l=5.11u
 XCSP36 TOPP INP cap_cmim w=5.11u l=5.11u
 XCSP37 TOPP INP cap_cmim w=5.11u l=5.11u
-XCSP38 TOPP INP cap_cmim w=5.11u l=5.11u
-XCSP39 TOPP INP cap_cmim w=5.11u l=5.11u
+* Cx, 2 units from the input straight to the summing node. They carry the signal but no reference,
+* and so balance the reference charge that the top plates' wiring and switches hold.
+XCXP0 SUMP INP cap_cmim w=5.11u l=5.11u
+XCXP1 SUMP INP cap_cmim w=5.11u l=5.11u
 * CM1, 31 units from the own output
 XCM1P0 SUMP OUTP cap_cmim w=5.11u l=5.11u
 XCM1P1 SUMP OUTP cap_cmim w=5.11u l=5.11u
@@ -155,8 +157,8 @@ XMRSP SUMP RST VCMR VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68
 XMROP OUTP RST GP VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ four times the first cut, as Coff grew from 1 to 3 pF
 XMRGP GP RST VCMR VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XCWSP SUMP VSS cparasitic c=15f
-* Sized so the reference gain stands as far above the signal gain as in the drawn stage 1 (about 6 % at
-* tt_1v00_27), and the forced frames calibrate both stages alike. 120 fF, the extracted top plate, gave 8.8 %.
+* The drawn stage 1's top plate has about 70 fF of wiring to nets other than its own input and summing node,
+* which shifts the reference gain but not the signal gain, so stage 2 carries the same.
 XCWTP TOPP VSS cparasitic c=75f
 XCWCP CIP VSS cparasitic c=15f
 * While the sampler clamp pulls SP down by its current source, SP floats and Cin no longer loads the summing
@@ -167,7 +169,7 @@ XCWGP GP VSS cparasitic c=5f
 XCWOP OUTP VSS cparasitic c=30f $ route to the other stage and the comparators
 
 * N HALF
-* Cs, 40 units
+* Cs, 38 units
 XCSN0 TOPN INN cap_cmim w=5.11u l=5.11u
 XCSN1 TOPN INN cap_cmim w=5.11u l=5.11u
 XCSN2 TOPN INN cap_cmim w=5.11u l=5.11u
@@ -206,8 +208,9 @@ XCSN34 TOPN INN cap_cmim w=5.11u l=5.11u
 XCSN35 TOPN INN cap_cmim w=5.11u l=5.11u
 XCSN36 TOPN INN cap_cmim w=5.11u l=5.11u
 XCSN37 TOPN INN cap_cmim w=5.11u l=5.11u
-XCSN38 TOPN INN cap_cmim w=5.11u l=5.11u
-XCSN39 TOPN INN cap_cmim w=5.11u l=5.11u
+* Cx, 2 units
+XCXN0 SUMN INN cap_cmim w=5.11u l=5.11u
+XCXN1 SUMN INN cap_cmim w=5.11u l=5.11u
 * CM1, 31 units from the own output
 XCM1N0 SUMN OUTN cap_cmim w=5.11u l=5.11u
 XCM1N1 SUMN OUTN cap_cmim w=5.11u l=5.11u
