@@ -41,7 +41,16 @@ Vbn_tg bn_tg 0 {bn_tg*vdd}
 Vbn_th bn_th 0 {bn_th*vdd}
 
 * STAGE 1 BROKEN AT BOTH OUTPUTS, STAGE 2 AS ITS LOAD
-XNA ina inna outa outna gpa gna vrp vrn vcmr a_rst a_tg a_th 0 0 0 babra_mdac1_net
+XNA ina inna outa outna gpa gna topa topna suma sumna vrp vrn vcmr a_rst a_tg a_th 0 0 0 babra_mdac1_net
+* wiring of the drawn stage 1, each net's total from signoff extract, all to ground
+XCWtopa topa 0 cparasitic c=121f
+XCWtopna topna 0 cparasitic c=117f
+XCWsuma suma 0 cparasitic c=173f
+XCWsumna sumna 0 cparasitic c=170f
+XCWoa outa 0 cparasitic c=203f
+XCWona outna 0 cparasitic c=226f
+XCWgpa gpa 0 cparasitic c=47f
+XCWgna gna 0 cparasitic c=47f
 XAPA vcmr gpa oapa vb vdd 0 babra_ota
 XANA vcmr gna oana vb vdd 0 babra_ota
 Vzpa outa oapa dc 0 ac {vinj} 0

@@ -1,5 +1,5 @@
 .subckt babra_mdac1 INP INN OUTP OUTN VRP VRN VCMR RST TG TH TL TZ VB VDD VSS
-XNET INP INN OUTP OUTN GP GN VRP VRN VCMR RST TGI TH TL TZ VSS babra_mdac1_net
+XNET INP INN OUTP OUTN GP GN TOPP TOPN SUMP SUMN VRP VRN VCMR RST TGI TH TL TZ VSS babra_mdac1_net
 * BREAK BEFORE MAKE
 * The top plates reach the summing nodes only once the reset gate is below about 0.25 V. Both edges come
 * from the sequencer in the same gap, and a top plate that meets a summing node still tied to VCMR pours
@@ -15,8 +15,8 @@ XAN VCMR GN OUTN VB VDD VSS babra_ota
 .ends babra_mdac1
 
 * The capacitors and switches form a subcircuit of their own, so that the stab bench can break both loops
-* at the opamp outputs.
-.subckt babra_mdac1_net INP INN OUTP OUTN GP GN VRP VRN VCMR RST TG TH TL TZ VSS
+* at the opamp outputs. Its plate nets are ports, where that bench hangs the drawn cell's wiring.
+.subckt babra_mdac1_net INP INN OUTP OUTN GP GN TOPP TOPN SUMP SUMN VRP VRN VCMR RST TG TH TL TZ VSS
 
 * P HALF
 * Cs, 38 units, so that (Cs + Cx)/(CM1 - CM2) = 1.818

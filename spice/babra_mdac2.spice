@@ -157,8 +157,9 @@ XMRSP SUMP RST VCMR VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68
 XMROP OUTP RST GP VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ four times the first cut, as Coff grew from 1 to 3 pF
 XMRGP GP RST VCMR VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XCWSP SUMP VSS cparasitic c=15f
-* The drawn stage 1's top plate has about 70 fF of wiring to nets other than its own input and summing node,
-* which shifts the reference gain but not the signal gain, so stage 2 carries the same.
+* The drawn stage 1's top plate has 63 fF of wiring to nets other than its own input and summing node, 6.6 fF
+* of it to the other top plate, which counts twice for a differential step. It lifts the reference gain but not
+* the signal gain, and stage 2 carries the same.
 XCWTP TOPP VSS cparasitic c=75f
 XCWCP CIP VSS cparasitic c=15f
 * While the sampler clamp pulls SP down by its current source, SP floats and Cin no longer loads the summing

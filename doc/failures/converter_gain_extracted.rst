@@ -43,7 +43,23 @@ is about 7 % low.
 Fix
 ---
 
-Not made yet. The top-plate parasitic of the drawn array has to come down
-(its wiring and the switch junctions on the top-plate nets), or the ratio be
-set by design so the gain returns to nominal. function_tt and function stand
-in signoff/pending until then.
+Shielding did not help in the extraction. A test cell of one unit under
+Magic, as signoff extract runs it, keeps 0.40 fF from the unit's TopMetal1 to
+the substrate even on a Metal5 plate of its own bottom net 10 um wider on
+every side, and 0.51 fF over a wide Metal4 plate. A Metal4 plate of the
+bottom net under each Cs column of the array took the substrate part of TOPP
+from 36.4 to 33.8 fF only, so we dropped it.
+
+The ratio is now set by design. In each MDAC two of the 40 units on the input
+are wired straight to the summing node (Cx) instead of to the switched top
+plate. They carry the signal like Cs but no reference, so 38 units of Cs and
+2 of Cx give the same signal gain and common-mode gain as before, while the
+80 fF of Cx balances the top plate's wiring and switches. In the array the Cx
+units sit at the end of two Cs columns, under the bus of their summing net,
+which moved to the outer rows (SUMN row 0, SUMP row 9), so no Cs strip is cut.
+
+On commit deb9f7d `make layout` gives TOPP 121.5 fF and TOPN 117.1 fF, and
+signoff sim radix at tt_1v00_27 (2 mismatch samples) reads ra1 1.8075 to
+1.8084, ra2 1.8169 to 1.8171, and a ratio of reference to signal gain of
+1.0145 to 1.0211 for stage 1 and 1.0097 for stage 2 (1.059 on both before).
+Stage 2 keeps its 75 fF top-plate estimate.
