@@ -179,8 +179,8 @@ as changed after it.
      - high
      - ra1 and ra2 are slopes between two D = 0 frames through the real
        sampler, capture and hold; the forced frames' gains print beside them
-       as ra1_ref and ra2_ref. Stage 2 carries a dummy of stage 1's zero
-       switch, and its top-plate wire estimate gives it the ratio of
+       as ra1_ref and ra2_ref. Stage 2 carries a copy of stage 1's zero
+       switch, which holds its top plates on VCMR in the capture, and its top-plate wire estimate gives it the ratio of
        reference gain to signal gain that the drawn stage 1 extracts
        (1.0598 against 1.0591 at tt_1v00_27).
      - radix prints ra1, ra2, ra1_ref, ra2_ref and their ratios
