@@ -87,6 +87,11 @@ same way as those above. With the fix the top plates end h1 at 102.5 mV at
 ss_0v95_m20 in both frames, and the second frame's X1 is 294.5 mV, where it
 was 292.7 mV before.
 
+The thd bench, whose X1 is read at the end of the same capture, gave -80.17 dB
+at ss_0v95_m20 with the fix (`signoff sim signoff/babra.toml thd --corner
+ss_0v95_m20 --out build/runs/first-fix1-thd-ss`, commit 6260fa2), against
+-80.3 dB in the run of make test on commit 5b9a776.
+
 Not run
 -------
 
