@@ -79,10 +79,11 @@ The switch, and with it the top-plate load, is unchanged.
 Corner       Commit     Word at 4005 ns  Word at 5005 ns  Codes       X1, frame 0 - 1
 ===========  =========  ===============  ===============  ==========  ================
 ss_0v95_m20  6260fa2    1101011011000    1101011011000    0           -0.17 mV
-tt_1v00_27   6260fa2    1101011010100    1101011010100    0
+tt_1v00_27   6260fa2    1101011010100    1101011010100    0           -0.07 mV
+ff_1v10_85   6260fa2    1101011001100    1101011001100    0           -0.03 mV
 ===========  =========  ===============  ===============  ==========  ================
 
-The runs are build/runs/first-fix1-ss and build/runs/first-fix1-tt, made the
+The runs are build/runs/first-fix1-ss, first-fix1-tt and first-fix1-ff, made the
 same way as those above. With the fix the top plates end h1 at 102.5 mV at
 ss_0v95_m20 in both frames, and the second frame's X1 is 294.5 mV, where it
 was 292.7 mV before.
