@@ -37,12 +37,13 @@ Everything that sets X1 was the same in both frames:
 
 - X0 at the end of h0 within 0.16 mV, and at the end of h1 within 0.01 mV
 - the stage-2 summing nodes, G nodes and Cin top plates within 0.1 mV
-- VB within 0.17 mV (352.05 mV at 3130 ns, 351.88 mV at 4130 ns).
+- VB within 0.17 mV (352.05 mV at 3130 ns, 351.88 mV at 4130 ns)
 
 The stage-2 Cs top plates (TOPP, TOPN) were not. No switch holds them from the
 end of h12 to the end of h1. They are left on VRP or VRN while stage 1 amplifies
 X12, and when stage 1 resets, its output steps down to about 0.1 V and takes the
-top plates with it, by as much as the last residue was above the reset level.
+top plates with it, by nearly as much as the last residue was above the reset
+level.
 In h1 stage 2 captures X0, so its summing nodes are virtual grounds at about
 0.1 V, and an off XMTG whose top-plate side is 0.25 to 0.3 V below ground
 conducts from the summing node into the top plate.
