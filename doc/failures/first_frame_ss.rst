@@ -90,9 +90,10 @@ ss_0v95_m20 in both frames, and the second frame's X1 is 294.5 mV, where it
 was 292.7 mV before.
 
 The thd bench, whose X1 is read at the end of the same capture, gave -80.17 dB
-at ss_0v95_m20 with the fix (`signoff sim signoff/babra.toml thd --corner
-ss_0v95_m20 --out build/runs/first-fix1-thd-ss`, commit 6260fa2), against
--80.3 dB in the run of make test on commit 5b9a776.
+at ss_0v95_m20 and -76.41 dB at ff_1v10_85 with the fix (`signoff sim
+signoff/babra.toml thd --corner CORNER --out build/runs/first-fix1-thd-ss` and
+first-fix1-thd-ff, commit 6260fa2), against -80.3 dB and -76.4 dB in the run of
+make test on commit 5b9a776.
 
 Not run
 -------
