@@ -180,9 +180,12 @@ as changed after it.
      - ra1 and ra2 are slopes between two D = 0 frames through the real
        sampler, capture and hold; the forced frames' gains print beside them
        as ra1_ref and ra2_ref. Stage 2 carries a copy of stage 1's zero
-       switch, which holds its top plates on VCMR in the capture, and its top-plate wire estimate gives it the ratio of
-       reference gain to signal gain that the drawn stage 1 extracts
-       (1.0598 against 1.0591 at tt_1v00_27).
+       switch, which holds its top plates on VCMR in the capture, and a
+       top-plate wire estimate for the drawn stage 1's wiring. In both
+       stages two of the 40 input units go straight to the summing node
+       (Cx), which balances that wiring, so the ratio of reference gain to
+       signal gain is 1.0145 to 1.0211 in stage 1 and 1.0097 in stage 2
+       (signoff sim radix, tt_1v00_27, 2 samples, commit deb9f7d).
      - radix prints ra1, ra2, ra1_ref, ra2_ref and their ratios
    * - D4
      - THD was judged on the sampler output with a resistor standing in for
