@@ -75,10 +75,10 @@ XCW9 vcmr 0 cparasitic c=60f
 * paths give them their level and act below about 50 kHz only. Each G node is fed from its own output less
 * a battery, which closes the opamp loop at DC with the output at the residue common mode. The SMP summing
 * node takes XP less the track-phase drop across C1 in the same way.
-Rdc1 xstg1.xnet.sump vcmr 1meg noisy=0
-Rdc2 xstg1.xnet.sumn vcmr 1meg noisy=0
-Rdc3 xstg1.xnet.topp vcmr 1meg noisy=0
-Rdc4 xstg1.xnet.topn vcmr 1meg noisy=0
+Rdc1 xstg1.sump vcmr 1meg noisy=0
+Rdc2 xstg1.sumn vcmr 1meg noisy=0
+Rdc3 xstg1.topp vcmr 1meg noisy=0
+Rdc4 xstg1.topn vcmr 1meg noisy=0
 Rdc5 xstg2.xnet.sump vcmr 1meg noisy=0
 Rdc6 xstg2.xnet.sumn vcmr 1meg noisy=0
 Rdc7 xstg2.xnet.topp vcmr 1meg noisy=0
@@ -138,11 +138,11 @@ Ecap3 capisland capi2 xstg2.gn xstg2.gp {wgcap}
 Ecap4 capc1 capisland x0p xstg2.xnet.cip 1
 Ecap5 capall capc1 xstg2.xnet.cin x0n 1
 * hold and later stage-1 samples: stage-1 island, then stage-1 Cs
-Ehold1 holdi1 0 xstg1.xnet.sump xstg1.xnet.sumn 1
+Ehold1 holdi1 0 xstg1.sump xstg1.sumn 1
 Ehold2 holdi2 holdi1 a1p a1n {wo}
 Ehold3 holdisland holdi2 xstg1.gn xstg1.gp {wg}
-Ehold4 holdc1 holdisland a2p xstg1.xnet.topp 1
-Ehold5 holdall holdc1 xstg1.xnet.topn a2n 1
+Ehold4 holdc1 holdisland a2p xstg1.topp 1
+Ehold5 holdall holdc1 xstg1.topn a2n 1
 * residues sampled by stage 2: stage-2 island, then stage-2 Cs
 Eres1 resi1 0 xstg2.xnet.sump xstg2.xnet.sumn 1
 Eres2 resi2 resi1 a2p a2n {wo}
@@ -195,8 +195,8 @@ foreach event 1 2 3 4
     set tracking = ( a2p a2n )
     set resetting = ( a1p a1n x0p x0n )
     set atvcmr = ( xstg1.gp xstg1.gn xsmp.sump xsmp.sumn )
-    set atvrp = ( xstg1.xnet.topp )
-    set atvrn = ( xstg1.xnet.topn )
+    set atvrp = ( xstg1.topp )
+    set atvrn = ( xstg1.topn )
     set atvdd = ( xsmp.xnp.l2 xsmp.xnn.l2 )
     alterparam srst=1
     alterparam cinc=0
@@ -233,8 +233,8 @@ foreach event 1 2 3 4
     set tracking = ( x0p x0n a2p a2n )
     set resetting = ( a1p a1n )
     set atvcmr = ( xstg1.gp xstg1.gn xsmp.sump xsmp.sumn xsmp.xnp.l2 xsmp.xnn.l2 )
-    set atvrp = ( xstg1.xnet.topp )
-    set atvrn = ( xstg1.xnet.topn )
+    set atvrp = ( xstg1.topp )
+    set atvrn = ( xstg1.topn )
     set atvdd = ( )
     alterparam srst=0
     alterparam cinc=1
