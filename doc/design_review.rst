@@ -212,8 +212,8 @@ as changed after it.
      - medium
      - Whole-converter rows first in the lock, KLU in the transient decks,
        idle comparator latches in the radix bench, a thd bench that switches
-       only in h0 and h1, faults on short checks. The smaller sequencer is
-       not in yet.
+       only in h0 and h1, faults on short checks. A sequencer of 83 cells
+       is not taken in, because it pulses T1H and T2H at phase starts.
      - every deck logs its analysis time; adc_runtime stays pending until
        the run takes 20 minutes alone
    * - D7
@@ -229,10 +229,12 @@ as changed after it.
      - The first word after RSTN was 42 codes off the second at
        ss_0v95_m20.
      - medium
-     - Mended with the capture ringing of D1 and the stage-2 hold; the two
-       words must agree within 5 codes at every corner. They agree within
-       1.0 code at tt_1v00_27 and ff_1v10_85, and differ by 10 codes at
-       ss_0v95_m20 (pending).
+     - Mended with the capture ringing of D1 and the stage-2 hold, and at
+       ss_0v95_m20 by stage 2's zero switches, which now hold its floating
+       top plates on VCMR in the capture. The two words must agree within 5
+       codes at every corner. They differ by 0 codes at tt_1v00_27 and 1.74
+       at ss_0v95_m20 (make test on ec8e40e); the deck stopped at
+       ff_1v10_85 (pending).
      - adc first_frame_codes, project row first_frame
    * - D9
      - residue_max_v took the peak over all time, switching spikes included.

@@ -161,7 +161,7 @@ XMRGP GP RST VCMR VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u
 XCWSP SUMP VSS cparasitic c=15f
 * The drawn stage 1's top plate has 63 fF of wiring to nets other than its own input and summing node, 6.6 fF
 * of it to the other top plate, which counts twice for a differential step. It lifts the reference gain but not
-* the signal gain, and stage 2 carries the same.
+* the signal gain, and stage 2 carries about as much.
 XCWTP TOPP VSS cparasitic c=75f
 XCWCP CIP VSS cparasitic c=15f
 * While the sampler clamp pulls SP down by its current source, SP floats and Cin no longer loads the summing

@@ -59,12 +59,17 @@ from its schematic) with the deck at reltol 1e-4, signoff sim adc at
 tt_1v00_27 stopped the same way at 6.636 us, 5.6 ns after a PH1 edge so the tighter
 tolerance is no mend, and the deck was put back to 2e-4.
 
+In the run of make test on commit ec8e40e (the Cx units and stage 2's zero
+switches in the capture) the deck ran through at tt_1v00_27 and ss_0v95_m20
+but stopped at ff_1v10_85 at 5.635 us on node vrp, 4.9 ns after PH1 rises and
+while FBIT falls, after 2026 s of analysis.
+
 Status
 ------
 
-The function and first_frame rows have no figure at ss_0v95_m20 in the
-signed-off deck, and stand in signoff/pending. Neither variant is taken into
-the deck, because neither explains the stop.
+The function and first_frame rows have no figure at the corner where the
+deck stops (ff_1v10_85 on commit ec8e40e), and stand in signoff/pending.
+Neither variant is taken into the deck, because neither explains the stop.
 
 The ringing of the stage-2 hold is mended on commit c24e935 (stage-2 hold
 note). The thd bench at ss_0v95_m20 then puts the first frame's X1 within

@@ -63,3 +63,8 @@ signoff sim radix at tt_1v00_27 (2 mismatch samples) reads ra1 1.8075 to
 1.8084, ra2 1.8169 to 1.8171, and a ratio of reference to signal gain of
 1.0145 to 1.0211 for stage 1 and 1.0097 for stage 2 (1.059 on both before).
 Stage 2 keeps its 75 fF top-plate estimate.
+
+The whole converter then meets function_tt with 0.47 LSB at tt_1v00_27, with
+6449.5 codes per volt (2.1 % under the nominal) and a first word 3.6 codes
+from the second (``signoff sim signoff/babra.toml adc --corner tt_1v00_27``,
+run gain-adc-tt, commit deb9f7d).

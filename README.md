@@ -27,42 +27,41 @@ radices are measured with forced frames and the code is rebuilt with them.
 The whole converter runs in transistors at three corners, with stage 1
 simulated from the extraction of its layout and the other blocks from their
 schematics (junction areas and estimated wire loads). Figures are from
-`make test` on a clean clone of commit 5b9a776 (96 minutes on 8 cores) unless
-a row names another run; the commits after it change only documents and
-signoff/pending. Every miss stands in `signoff/pending` with its reason.
+`make test` on a clean clone of commit ec8e40e (about 100 minutes on 8 cores)
+unless a row names another run; the commits after it change documents,
+signoff/pending and the noise bench's names for stage 1's plate nets. Every
+miss stands in `signoff/pending` with its reason.
 
 | Row (limit) | tt_1v00_27 | ss_0v95_m20 | ff_1v10_85 | Bench, figure | Status |
 |---|---|---|---|---|---|
-| Largest conversion error, 10-bit LSB (1 at most) | 12.88 | 9.07 | 18.19 | adc, err_lsb | missed (gain 7 % low) |
+| Largest conversion error, 10-bit LSB (1 at most) | 0.224 | 0.214 | no figure | adc, err_lsb | met at tt and ss; the deck stops at ff |
 | Power, mW (2 at most, typical only) | 1.83 | | | adc, power_mw | met |
-| First word against the second, codes (5 at most, project row) | 0 | 9.99 | 1.0 | adc, first_frame_codes | missed at ss |
-| Stage-1 signal gain (1.75 to 1.90, 10 samples a corner) | 1.807 to 1.810 | 1.809 to 1.811 | 1.803 to 1.806 | radix, ra1 | met |
+| First word against the second, codes (5 at most, project row) | 0 | 1.74 | no figure | adc, first_frame_codes | met at tt and ss |
+| Stage-1 signal gain (1.75 to 1.90, 10 samples a corner) | 1.807 to 1.809 | 1.808 to 1.810 | 1.803 to 1.805 | radix, ra1 | met |
 | Stage-2 signal gain (1.75 to 1.90, 10 samples a corner) | 1.815 to 1.818 | 1.816 to 1.818 | 1.812 to 1.815 | radix, ra2 | met |
-| Sampler offset at X1, mean +-3 sigma, mV (+-5, project row) | -7.81 to +7.87 | -7.33 to +7.66 | -9.04 to +8.13 | radix, smp_offset_mv | missed |
-| Stage-1 settling to 0.1 %, ns (50 at most), extracted | 35.73 | 48.78 | 27.17 | settle, ts_ns | met |
-| Sampler THD on X1, dB (-66 at most) | -82.6 | -80.3 | -76.4 | thd, thd_db | met |
+| Sampler offset at X1, mean +-3 sigma, mV (+-5, project row) | -7.82 to +7.86 | -7.34 to +7.65 | -9.06 to +8.12 | radix, smp_offset_mv | missed |
+| Stage-1 settling to 0.1 %, ns (50 at most), extracted | 35.84 | 48.96 | 27.19 | settle, ts_ns | met |
+| Sampler THD on X1, dB (-66 at most) | -82.6 | -79.7 | -76.4 | thd, thd_db | met |
 | Comparator offset, mean +-3 sigma, mV (+-8, 30 samples) | -4.64 to +3.56 | | | cmpos, offset_mv | met |
-| Input-referred noise, uV rms (250 at most) | 627, not converged | 555, not converged | 722, not converged | noise, vn_uv | missed |
-| Phase margin, worst loop, deg (60 at least) | 65.5 | 69.8 | 62.1 | stab, pm_deg | met |
-| Bias start-up, % of working point (95 to 105) | 99.95 to 100.0 | 99.93 to 100.0 | 99.96 to 100.0 | startup, iref_pct | met |
+| Input-referred noise, uV rms (250 at most) | no figure | no figure | no figure | noise, vn_uv | missed (627, 555 and 722 uV to 100 GHz, not converged, on 5b9a776) |
+| Phase margin, worst loop, deg (60 at least) | 64.7 | 69.8 | 61.5 | stab, pm_deg | met |
+| Bias start-up, % of working point (95 to 105) | | 99.93 (least) | | startup, iref_pct | met at every corner |
 | Calibrated SNDR and SFDR, model radix agreement, calibration engine rows | | | | model, cal benches | not built |
 
-The conversion error is a gain error. The extracted top plates of stage 1
-carry about 125 fF, which lifts its reference gain 5.9 % above its signal
-gain, and stage 2's top-plate estimate was raised to give the same ratio, so
-the forced frames calibrate both stages alike (ra1 1.809 and ra2 1.818 at
-typical, against 1.808 and 1.816 from the radix bench). The calibrated code
-then has 6128 codes per volt at typical in a free fit, 7.0 % under the
-nominal 6590 and outside the fit's 5 % bound, while its largest error with
-the gain left free is 0.26 LSB (0.20 LSB at ff_1v10_85, 2.92 LSB at
-ss_0v95_m20, where the first word is 10 codes off). On the schematic stage 1
-at the last stop the same row read 0.12 LSB. The planted comparator fault is
-caught by cmp_offset. The adc runs took 4533 s (tt), 5221 s (ss) and 4506 s
-(ff) of analysis, three at once beside the other benches.
+Each MDAC now sends two of the 40 units on its input straight to the summing
+node (Cx). They carry the signal but no reference, so they balance the
+charge that the top plates' wiring and switches take from the reference, and
+the ratio of reference gain to signal gain fell from 1.059 to about 1.01. The
+calibrated code has 6457 codes per volt at typical (6590 nominal), where it
+had 6128. At ff_1v10_85 the adc deck stopped on 'timestep too small' at
+5.635 us, right after a clock edge, as the slow corner did on earlier trees;
+the cause is not found. The planted comparator fault is caught by cmp_offset.
+The adc runs took 4777 s (tt) and 5401 s (ss) of analysis, three at once
+beside the other benches.
 
 The drawn stage 1 (layout/babra_mdac1.py, 878.2 x 176.8 um) has no DRC
 error and matches its schematic in signoff's LVS, its extracted settling is
-met at every corner (35.70, 48.74 and 27.17 ns in
+met at every corner (35.82, 49.01 and 27.19 ns in
 signoff/babra_mdac1.toml), and the planted open is caught by LVS.
 
 ![Stage-1 MDAC layout](doc/layout.png)
