@@ -43,7 +43,7 @@ miss stands in `signoff/pending` with its reason.
 | Stage-1 settling to 0.1 %, ns (50 at most), extracted | 35.84 | 48.96 | 27.19 | settle, ts_ns | met |
 | Sampler THD on X1, dB (-66 at most) | -82.6 | -79.7 | -76.4 | thd, thd_db | met |
 | Comparator offset, mean +-3 sigma, mV (+-8, 30 samples) | -4.64 to +3.56 | | | cmpos, offset_mv | met |
-| Input-referred noise, uV rms (250 at most) | no figure | no figure | no figure | noise, vn_uv | missed (627, 555 and 722 uV to 100 GHz, not converged, on 5b9a776) |
+| Input-referred noise, uV rms (250 at most) | no figure | no figure | no figure | noise, vn_uv | missed (634 uV at tt to 100 GHz, not converged, signoff sim noise on a8c799d) |
 | Phase margin, worst loop, deg (60 at least) | 64.7 | 69.8 | 61.5 | stab, pm_deg | met |
 | Bias start-up, % of working point (95 to 105) | | 99.93 (least) | | startup, iref_pct | met at every corner |
 | Calibrated SNDR and SFDR, model radix agreement, calibration engine rows | | | | model, cal benches | not built |
