@@ -28,9 +28,9 @@ The whole converter runs in transistors at three corners, with stage 1
 simulated from the extraction of its layout and the other blocks from their
 schematics (junction areas and estimated wire loads). Figures are from
 `make test` on a clean clone of commit ec8e40e (about 100 minutes on 8 cores)
-unless a row names another run; the commits after it change documents, one SPICE comment,
-signoff/pending and the noise bench's names for stage 1's plate nets. Every
-miss stands in `signoff/pending` with its reason.
+unless a row names another run; the commits after it change documents, one
+SPICE comment, signoff/pending and the noise bench's names for stage 1's
+plate nets. Every miss stands in `signoff/pending` with its reason.
 
 | Row (limit) | tt_1v00_27 | ss_0v95_m20 | ff_1v10_85 | Bench, figure | Status |
 |---|---|---|---|---|---|
