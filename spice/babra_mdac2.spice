@@ -147,8 +147,8 @@ XCOP GP SUMP cap_cmim w=44.3u l=44.3u $ Coff, 3 pF, so the reset switch noise it
 XMTGP TOPP TG SUMP VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ 190 ohm at ss, in series with Cs in the loop
 XMTHP TOPP TH VRP VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ below 1 kohm at 0.2 V, settles Cs in 10 ns
 XMTLP TOPP TL VRN VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* The top plates are left open from h13 on, and stage 1's reset step pulls them below ground. In the capture
-* the off XMTG would then conduct from the summing node, so XMTZ holds them on VCMR while CAP is high.
+* The top plates are left open from h13 on, and stage 1's reset step can pull them 0.2 to 0.3 V below ground.
+* In the capture the off XMTG would then conduct from the summing node, so XMTZ holds them on VCMR while CAP is high.
 XMTZP TOPP CAP VCMR VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as stage 1's zero switch, for the same top-plate load
 XMM2P M2P CINC SUMP VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ small against CM2
 XMCAP CIP CAP SUMP VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ as XMTG, in series with Cin in the capture loop

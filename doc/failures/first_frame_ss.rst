@@ -63,7 +63,8 @@ the top-plate levels, differ from those after a conversion of +0.3 V. At
 tt_1v00_27 both halves leaked alike in the second frame (each output about 3 mV
 higher), which cancels in X1. At ss_0v95_m20 TOPN sat 55 mV lower than TOPP.
 The leakage of the off switch rises steeply with that voltage, so the N half
-took far more charge and gained 0.9 % where the P half gained 0.05 %, and X1 moved by 1.65 mV. Because the top-plate levels follow the previous
+took far more charge and gained 0.9 % where the P half gained 0.05 %, and X1
+moved by 1.65 mV. Because the top-plate levels follow the previous
 conversion's last residue, the same leakage also reaches every later word.
 
 Fix
@@ -95,9 +96,12 @@ signoff/babra.toml thd --corner CORNER --out build/runs/first-fix1-thd-ss` and
 first-fix1-thd-ff, commit 6260fa2), against -80.3 dB and -76.4 dB in the run of
 make test on commit 5b9a776.
 
-Not run
--------
+Whole converter
+---------------
 
-The whole adc deck, and with it err_lsb and the calibrated first-word figure,
-has not been run with the fix. Nor have the radix, stab, settle or noise
-benches, which also contain stage 2.
+The run of make test on commit ec8e40e, which holds the fix together with the
+Cx units of both MDACs, read the calibrated first word 0 codes from the second
+at tt_1v00_27 and 1.74 codes at ss_0v95_m20, with err_lsb 0.224 and 0.214 LSB.
+The adc deck stopped on 'timestep too small' at ff_1v10_85 (adc_ss_timestep
+note), so that corner has no figure. The break-before-make between CAP falling
+and TH and TL closing was taken from the sequencer and not measured.
