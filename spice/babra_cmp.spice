@@ -33,17 +33,17 @@ XCWGN GN VSS cparasitic c=2f
 XMT CS VB VDD VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ twice the VB diode, 10 uA at tt
 XMPP DP GP CS CS sg13_lv_pmos w=12u l=0.4u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ weak inversion for gm
 XMPN DN GN CS CS sg13_lv_pmos w=12u l=0.4u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
-XRLP DP VSS VSS rppd w=0.5u l=260u b=0 $ about 135 kohm, gain near 9
-XRLN DN VSS VSS rppd w=0.5u l=260u b=0
+XRLP DP VSS VSS rppd w=0.5u l=220u b=0 $ about 114 kohm, gain near 8
+XRLN DN VSS VSS rppd w=0.5u l=220u b=0
 * Half-width dummies with source and drain on the opposite output cancel the Miller part of the
 * input capacitance, which would otherwise take a third of the signal from Ca.
 XMNP DN GP DN CS sg13_lv_pmos w=6u l=0.4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ two overlaps of half width
 XMNN DP GN DP CS sg13_lv_pmos w=6u l=0.4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 * Sinks take most of the pair current, so the loads can be long without lifting the output level.
 XMB NB VB VDD VDD sg13_lv_pmos w=1.2u l=1u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ 3 uA at tt
-XMBD NB NB VSS VSS sg13_lv_nmos w=1.2u l=2u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ long, for matching and output resistance
-XMKP DP NB VSS VSS sg13_lv_nmos w=1.2u l=2u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ 3 of the 5 uA a side
-XMKN DN NB VSS VSS sg13_lv_nmos w=1.2u l=2u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMBD NB NB VSS VSS sg13_lv_nmos w=2.4u l=4u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u $ long, for matching and output resistance
+XMKP DP NB VSS VSS sg13_lv_nmos w=2.4u l=4u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u $ 3 of the 5 uA a side, large for matching
+XMKN DN NB VSS VSS sg13_lv_nmos w=2.4u l=4u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
 
 * OUTPUT STORAGE
 XC2P LP DP cap_cmim w=5.11u l=5.11u $ two units, ten times the latch input
@@ -52,10 +52,10 @@ XC2N LN DN cap_cmim w=5.11u l=5.11u
 XC2M LN DN cap_cmim w=5.11u l=5.11u
 XMLP LP STO CML VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ settles 80 fF within the storage half cycle
 XMLN LN STO CML VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* The latch inputs are stored about 0.25 V above ground, so that a saturated preamp can pull them
-* down without turning the off switches on.
+* The latch inputs are stored 0.30 to 0.37 V above ground, because the latch's reset and the threshold
+* step pull them down by up to 0.33 V, and a latch that decides with its inputs near ground has more offset.
 XMB2 CML VB VDD VDD sg13_lv_pmos w=0.8u l=1u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ 2 uA at tt
-XMCD CML CML VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ weak inversion, 0.2 to 0.33 V over corners
+XMCD CML CML VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ long, 0.30 to 0.37 V over corners
 XCC1 CML VSS cap_cmim w=5.11u l=5.11u $ holds CML against latch kickback
 XCC2 CML VSS cap_cmim w=5.11u l=5.11u
 XCWLP LP VSS cparasitic c=2f
