@@ -79,8 +79,10 @@ XCWQ0B q0b 0 cparasitic c=5f
 
 * Storage plates float while their switches are open, and 1 Tohm on every node keeps the KLU matrix well conditioned.
 .option klu rshunt=1e12
-* Every run steps at 0.5 ns at most. In the late search steps the latches regenerate near their trip points,
-* and with steps of 5 ns or 1 ns that stopped one of 30 mismatch samples on 'timestep too small'.
+* A latch that evaluates while its comparator stores starts from balanced inputs and regenerates slowly.
+* With reltol at 1e-4 that stopped one or two of 30 mismatch samples on 'timestep too small' at ss_0v95_m20,
+* also with steps held to 1 ns or 0.5 ns, so this deck runs at 5e-5.
+.option reltol=5e-5
 
 .control
 save v(q1) v(q0) v(lat1) v(vdda) i(vdda)
@@ -116,7 +118,7 @@ while $step < 8
   alterparam x6 = $mid6
   alterparam x0 = $mid0
   reset
-  tran 1n 1068n 0 0.5n
+  tran 1n 1068n 0 5n
   meas tran q4 find v(q1) at=318n
   meas tran q6 find v(q1) at=443n
   meas tran q0 find v(q0) at=1067n
@@ -174,7 +176,7 @@ if both = 4
   set x = "$&x"
   alterparam x6 = $x
   reset
-  tran 1n 1068n 0 0.5n
+  tran 1n 1068n 0 5n
   let half = 0.5 * v(vdda)[0]
   set half = "$&half"
   meas tran rise_s trig v(lat1) val=$half td=300n rise=1 targ v(q1) val=$half td=300n rise=1
