@@ -51,9 +51,9 @@ corners are in tests/crossings/crossings.toml and run by hand, outside CI:
 Results
 -------
 
-Bias (startup, iref_pct for the 1 us and 100 us ramps) and comparator
-(cmpos, offset_mv with its storage at the reset level) were run on the
-circuits and decks of commit 330385b.
+Bias (startup, iref_pct for the 1 us and 100 us ramps) was run on the
+circuits and decks of commit 330385b, and the comparator (cmpos, offset_mv
+with its storage at the reset level, no mismatch) on those of commit a99ab61.
 
 .. list-table::
    :header-rows: 1
@@ -64,28 +64,28 @@ circuits and decks of commit 330385b.
      - cmpos decision_ns
    * - ss_0v95_85
      - 99.56 to 100.0
-     - -0.37
-     - 2.40
+     - -0.23
+     - 2.66
    * - ff_0v95_m20
      - 99.99 to 100.0
-     - -0.02
-     - 1.44
+     - +0.08
+     - 1.53
    * - sf_0v95_m20
      - 99.97 to 100.0
-     - -0.21
-     - 2.13
+     - -0.23
+     - 2.31
    * - fs_0v95_m20
      - 99.98 to 100.0
-     - -0.14
-     - 2.18
+     - -0.08
+     - 2.39
    * - ss_0v95_m20_rcbcs
      - 99.98 to 100.0
-     - -0.37
-     - 3.76
+     - -1.33
+     - 4.40
    * - ff_1v10_85_rcwcs
      - 99.91 to 100.0
-     - -0.18
-     - 1.12
+     - -0.08
+     - 1.10
 
 Opamp and MDAC (settle, ts_ns, on commit cc1d478) and sampler with the held
 sample (thd, thd_db and the amplitude of X1, on the opamp of cc1d478 and the

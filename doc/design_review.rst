@@ -7,7 +7,7 @@ changed and the bench or run that covers it. R1 to R13 come from the first
 review (BABRA plan review), C1 to C5 from the second, which simulated nothing.
 D1 to D10 come from the review of the first transistor cut, which read its
 netlists, waveforms and CI run, and P1 to P5 from one more review of the plan
-as changed after it.
+as changed after it. S1 comes from our own mismatch runs at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -282,3 +282,8 @@ as changed after it.
      - The budget uses gamma nf kT/(beta Cc) for every opamp term, about
        225 uV in all.
      - noise prints each event's share beside the budget
+   * - S1
+     - At ff_1v10_85 the comparator offset spans -10.1 to +8.6 mV (3 sigma).
+     - high
+     - CML of 0.30 to 0.37 V, larger preamp sinks, 114 kohm loads.
+     - cmp_offset at all three corners, 30 samples

@@ -42,7 +42,7 @@ plate nets. Every miss stands in `signoff/pending` with its reason.
 | Sampler offset at X1, mean +-3 sigma, mV (+-5, project row) | -7.82 to +7.86 | -7.34 to +7.65 | -9.06 to +8.12 | radix, smp_offset_mv | missed |
 | Stage-1 settling to 0.1 %, ns (50 at most), extracted | 35.84 | 48.96 | 27.19 | settle, ts_ns | met |
 | Sampler THD on X1, dB (-66 at most) | -82.6 | -79.7 | -76.4 | thd, thd_db | met |
-| Comparator offset, mean +-3 sigma, mV (+-8, 30 samples) | -4.64 to +3.56 | | | cmpos, offset_mv | met |
+| Comparator offset, mean +-3 sigma, mV (+-8, 30 samples a corner) | -4.24 to +3.48 | -5.54 to +2.32 | -6.92 to +6.24 | cmpos, offset_mv | met (signoff sim cmpos on a99ab61) |
 | Input-referred noise, uV rms (250 at most) | no figure | no figure | no figure | noise, vn_uv | missed (634 uV at tt to 100 GHz, not converged, signoff sim noise on a8c799d) |
 | Phase margin, worst loop, deg (60 at least) | 64.7 | 69.8 | 61.5 | stab, pm_deg | met |
 | Bias start-up, % of working point (95 to 105) | | 99.93 (least) | | startup, iref_pct | met at every corner |
