@@ -64,13 +64,14 @@ Crdy rdy 0 5f
 + v(fen) v(fstg) v(fbit) v(vinp) v(vinn) v(vdd) i(vsupply)
 + v(xadc.a1p) v(xadc.a1n) v(xadc.a2p) v(xadc.a2n) v(xadc.x0p) v(xadc.x0n)
 
-* Looser step control than the other benches, which run at reltol 1e-4: at
-* 2e-4 the residues at the ends of the half cycles stay within 0.1 mV, and a
-* run at 1e-3 read 1.73 LSB where 2e-4 read 1.63 on the same circuit. Every
-* node has 1 Gohm to ground, which leaks under 30 uV from a 1 pF node at 0.5 V
-* in a half cycle, and the references come up with the supply. With 10 Gohm
-* the ramp at ss_0v95_m20 stopped on 'timestep too small' at 87 ns.
-.option reltol=2e-4 rshunt=1e9 klu
+* Tighter step control than the other benches, as in the cmpos deck: a latch
+* that evaluates while its comparator stores regenerates slowly from balanced
+* inputs, and at reltol 2e-4 the run at tt_1v00_27 stopped there on 'timestep
+* too small' at 4.635 us. Every node has 1 Gohm to ground, which leaks under
+* 30 uV from a 1 pF node at 0.5 V in a half cycle, and the references come up
+* with the supply. With 10 Gohm the ramp at ss_0v95_m20 stopped on 'timestep
+* too small' at 87 ns.
+.option reltol=5e-5 rshunt=1e9 klu
 
 .control
 set wr_vecnames
