@@ -43,15 +43,19 @@ Fix
   outputs sit 32 to 43 mV lower.
 
 With these, a shortened copy of the deck (the +h comparator's search alone,
-every device's draw as in signoff) read -6.85 to +6.24 mV at ff_1v10_85. Larger latch devices at the old CML, a 200 um load and wider
-latch NMOS did not help.
+every device's draw as in signoff) read -6.85 to +6.24 mV at ff_1v10_85.
+Larger latch devices at the old CML, a 200 um load and wider latch NMOS did
+not help.
 
 The row at ss_0v95_m20 also needed the cmpos deck to run. With reltol at
 1e-4, one or two of 30 samples stopped on 'timestep too small' there, on the
 old circuit too (sample 10), at moments when a comparator that stores with its
 latch evaluating regenerates slowly from balanced inputs. Steps held to 1 ns
 or 0.5 ns moved the stop to other samples. The deck now runs at reltol 5e-5,
-which ran the five stopped cases and all 90 samples below.
+which ran the five stopped cases and all 90 samples below. The adc deck, at
+reltol 2e-4, stopped on 'timestep too small' at tt_1v00_27 on the new circuit
+(4.635 us, node ph2, make test on 6821f40). At 5e-5 it ran through at all three corners
+in make test on a2bb92f.
 
 Result
 ------
