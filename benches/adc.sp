@@ -64,10 +64,10 @@ Crdy rdy 0 5f
 + v(fen) v(fstg) v(fbit) v(vinp) v(vinn) v(vdd) i(vsupply)
 + v(xadc.a1p) v(xadc.a1n) v(xadc.a2p) v(xadc.a2n) v(xadc.x0p) v(xadc.x0n)
 
-* Tighter step control than the other benches, as in the cmpos deck: a latch
-* that evaluates while its comparator stores regenerates slowly from balanced
-* inputs, and at reltol 2e-4 the run at tt_1v00_27 stopped there on 'timestep
-* too small' at 4.635 us. Every node has 1 Gohm to ground, which leaks under
+* Tighter step control than the other benches, as in the cmpos deck, whose
+* stops fell where a latch regenerates slowly from balanced inputs while its
+* comparator stores. At reltol 2e-4 this run stopped on 'timestep too small'
+* at 4.635 us at tt_1v00_27. Every node has 1 Gohm to ground, which leaks under
 * 30 uV from a 1 pF node at 0.5 V in a half cycle, and the references come up
 * with the supply. With 10 Gohm the ramp at ss_0v95_m20 stopped on 'timestep
 * too small' at 87 ns.
