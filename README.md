@@ -28,8 +28,8 @@ The whole converter runs in transistors at three corners, with stage 1
 simulated from the extraction of its layout and the other blocks from their
 schematics (junction areas and estimated wire loads). Figures are from
 `make test` on a clean clone of commit a2bb92f (74 minutes on 8 cores); the
-commits after it change documents, signoff/pending and one comment in the adc deck. Every miss stands in
-`signoff/pending` with its reason.
+commits after it change documents, signoff/pending and one comment in the adc
+deck. Every miss stands in `signoff/pending` with its reason.
 
 | Row (limit) | tt_1v00_27 | ss_0v95_m20 | ff_1v10_85 | Bench, figure | Status |
 |---|---|---|---|---|---|
