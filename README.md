@@ -56,9 +56,10 @@ had 6128. The planted comparator fault is caught by cmp_offset.
 
 The comparator stores its latch-side plates at 0.30 to 0.37 V and has larger
 preamp sinks, so its offset holds at every corner (the cmp_offset_ff note).
-The cmpos and adc decks run at reltol 5e-5, because at looser settings a
-latch that regenerates slowly from balanced inputs while its comparator
-stores stopped single runs on 'timestep too small'. The adc runs took 3276 s
+The cmpos deck runs at reltol 5e-5, because at 1e-4 a latch that
+regenerates slowly from balanced inputs while its comparator stores stopped
+single runs on 'timestep too small'. The adc deck, which stopped at
+tt_1v00_27 at 2e-4, runs at 5e-5 as well. The adc runs took 3276 s
 (tt), 3649 s (ss) and 3176 s (ff) of analysis, three at once beside the
 other benches.
 
