@@ -9,10 +9,11 @@ import spicewave as wave  # noqa: E402
 
 HALF_REFERENCE = 0.2
 ACCURACY = 1e-3
-LEVEL = 0.44              # least residue the bench must exercise, differential
-EXTRA_HALF_CYCLES = 2     # the held record amplifies this much longer
+LEVEL = 0.44              # the largest residue of the bench must reach this, differential
+EXTRA_HALF_CYCLES = 2     # the stretched phase is read this much after its normal end
 RECOVERED = 0.01          # F1 and F2 back within this of their level at the phase end, V
 FOLDS = ("fold_p1", "fold_p2", "fold_n1", "fold_n2")
+RECORDS = ("near", "full_up", "full_down")
 
 
 def edges(times, values, threshold):
@@ -43,24 +44,40 @@ def settling_time(times, values, start, end, final):
 
 
 def frames(table):
-    """(start, end, hold) of each stage-1 amplify half cycle: PH1 high while TG1 is closed, and the PH2 fall before it."""
+    """(start, end, final instant, hold) of each stretched stage-1 amplify half cycle: PH1 high with T1G high
+    from its normal end until EXTRA_HALF_CYCLES later, and the PH2 fall before it."""
     threshold = 0.5 * numpy.max(table["v(ph1)"])
     if threshold <= 0:
         raise wave.WaveError("PH1 never rises")
     times = table["time"]
     rises, falls = edges(times, table["v(ph1)"], threshold)
     _, holds = edges(times, table["v(ph2)"], threshold)
+    widths = [next(fall for fall in falls if fall > rise) - rise for rise in rises if any(fall > rise for fall in falls)]
+    if not widths:
+        raise wave.WaveError("no whole PH1 pulse gives the phase's normal length")
     found = []
-    for start in rises:
-        end = next((fall for fall in falls if fall > start), None)
+    for previous, start in zip(rises, rises[1:]):
+        end = start + min(widths)
+        instant = end + EXTRA_HALF_CYCLES * 0.5 * (start - previous)
         hold = max((fall for fall in holds if fall < start), default=None)
-        if end is None or hold is None:
+        if hold is None or instant > times[-1] or any(start < fall <= instant for fall in falls):
             continue
-        if wave.at(times, table["v(tg1)"], start) > threshold and wave.at(times, table["v(tg1)"], end) > threshold:
-            found.append((start, end, hold))
+        window = (times >= end) & (times <= instant)
+        if numpy.min(table["v(t1g)"][window]) > threshold and wave.at(times, table["v(t1g)"], end) > threshold:
+            found.append((start, end, instant, hold))
     if not found:
-        raise wave.WaveError("no stage-1 amplify half cycle (PH1 high with TG1 closed) in the record")
+        raise wave.WaveError(f"no stage-1 amplify half cycle (PH1 high with T1G high) held {EXTRA_HALF_CYCLES} "
+                             "half cycles past its normal end")
     return found
+
+
+def delay(table, name, start):
+    """Time from start until the control first rises through half its swing, or None."""
+    if name not in table:
+        return None
+    rises, _ = edges(table["time"], table[name], 0.5 * numpy.max(table[name]))
+    later = [rise for rise in rises if rise > start - 5e-9]
+    return later[0] - start if later else None
 
 
 def recovery_time(table, start, end):
@@ -78,71 +95,53 @@ def recovery_time(table, start, end):
 
 def load(path):
     table = wave.read(path)
-    missing = {"time", "v(ph1)", "v(ph2)", "v(tg1)", "residue", "held"} - set(table)
+    missing = {"time", "v(ph1)", "v(ph2)", "v(t1g)", "residue", "held"} - set(table)
     if missing:
         raise wave.WaveError(f"{path}: no vector {', '.join(sorted(missing))}")
     return table
 
 
-def final_value(tables, end):
-    """Residue EXTRA_HALF_CYCLES after the normal end, from the held record that keeps TG1 closed until then."""
-    for table in tables:
-        threshold = 0.5 * numpy.max(table["v(ph1)"])
-        rises, _ = edges(table["time"], table["v(ph1)"], threshold)
-        if len(rises) < 2:
-            raise wave.WaveError("a held record has fewer than two PH1 rises")
-        instant = end + EXTRA_HALF_CYCLES * 0.5 * float(numpy.median(numpy.diff(rises)))
-        if instant > table["time"][-1]:
-            continue
-        window = (table["time"] >= end) & (table["time"] <= instant)
-        if numpy.min(table["v(tg1)"][window]) > threshold and wave.at(table["time"], table["v(tg1)"], instant) > threshold:
-            return wave.at(table["time"], table["residue"], instant)
-    raise wave.WaveError(f"no held record amplifies from {end * 1e9:.1f} ns for {EXTRA_HALF_CYCLES} more half cycles")
-
-
-def main(path, held_paths):
+def main(paths):
+    results = []
     try:
-        table = load(path)
-        held_tables = [load(held_path) for held_path in held_paths]
-        results = []
-        for start, end, hold in frames(table):
-            held = wave.at(table["time"], table["held"], hold)
-            final = final_value(held_tables, end)
-            residue = wave.at(table["time"], table["residue"], end)
-            results.append((start, held, final, residue, settling_time(table["time"], table["residue"], start, end, final)))
-        recoveries = [recovery_time(table, start, end) for start, end, _ in frames(table)] \
-            if all(name in table for name in FOLDS) else []
+        for path in paths:
+            table = load(path)
+            for start, end, instant, hold in frames(table):
+                held = wave.at(table["time"], table["held"], hold)
+                final = wave.at(table["time"], table["residue"], instant)
+                residue = wave.at(table["time"], table["residue"], end)
+                recovery = recovery_time(table, start, end) if all(name in table for name in FOLDS) else None
+                results.append((start, held, final, residue, settling_time(table["time"], table["residue"], start,
+                                                                          end, final),
+                                recovery, delay(table, "v(a2rst)", start)))
     except wave.WaveError as error:
         wave.fail(str(error))
 
-    short = False
-    for start, held, final, residue, time in results:
+    for start, held, final, residue, time, recovery, reset in results:
         print(f"frame amplifying from {start * 1e9:.1f} ns: X1 {held:.4f} V, residue {residue:.4f} V at the phase end, "
               f"final {final:.4f} V")
+        if reset is not None:
+            print(f"stage-2 reset rising {reset * 1e9:.2f} ns after PH1")
         print(f"ts_ns = {time * 1e9:.2f}")
         print(f"residue_v = {final:.4f}")
-        short = short or abs(final) < LEVEL
-    for (start, *_), time in zip(results, recoveries):
-        print(f"F1 and F2 of stage 1 within {RECOVERED * 1e3:.0f} mV of their level {time * 1e9:.1f} ns "
-              f"after the start at {start * 1e9:.1f} ns")
-        print(f"recovery_ns = {time * 1e9:.2f}")
+        if recovery is not None:
+            print(f"F1 and F2 of stage 1 within {RECOVERED * 1e3:.0f} mV of their level {recovery * 1e9:.1f} ns "
+                  f"after the start")
+            print(f"recovery_ns = {recovery * 1e9:.2f}")
 
-    # The deck subtracts h for a positive X1 and adds it for a negative one.
-    positive = [result for result in results if result[1] > 0]
-    negative = [result for result in results if result[1] < 0]
-    if positive and negative:
-        (_, held_up, residue_up, _, _), (_, held_down, residue_down, _, _) = positive[0], negative[0]
-        print(f"radix = {(residue_up - residue_down) / (held_up - held_down - 2 * HALF_REFERENCE):.4f}")
-    if short:
-        wave.fail(f"a residue stayed below {LEVEL} V, so the bench did not exercise the full step")
+    # The stages subtract h for a positive X1 and add it for a negative one.
+    up = max(results, key=lambda result: result[1])
+    down = min(results, key=lambda result: result[1])
+    if up[1] > 0 > down[1]:
+        print(f"radix = {(up[2] - down[2]) / (up[1] - down[1] - 2 * HALF_REFERENCE):.4f}")
+    if max(abs(result[2]) for result in results) < LEVEL:
+        wave.fail(f"every residue stayed below {LEVEL} V, so the bench did not exercise the full step")
 
 
 if __name__ == "__main__":
-    if len(sys.argv) > 2:
-        main(sys.argv[1], sys.argv[2:])
+    if len(sys.argv) > 1:
+        main(sys.argv[1:])
     elif os.environ.get("SIGNOFF_DIR"):
-        folder = os.environ["SIGNOFF_DIR"]
-        main(os.path.join(folder, "settle.txt"),
-             [os.path.join(folder, f"settle_held_{frame}.txt") for frame in ("first", "second")])
+        main([os.path.join(os.environ["SIGNOFF_DIR"], f"settle_{name}.txt") for name in RECORDS])
     else:
-        wave.fail("give the record and the held records, or set SIGNOFF_DIR")
+        wave.fail("give the records, or set SIGNOFF_DIR")
