@@ -39,7 +39,8 @@ controls: build/bench/radix_controls.spice build/bench/thd_controls.spice
 
 # RTL and gate netlist against the same self-checking testbench
 seq-test: build/seq/babra_seq.json
-	iverilog -g2012 -o build/seq/rtl.vvp rtl/babra_seq.sv tests/seq/babra_seq_tb.sv
+	iverilog -g2012 -DFUNCTIONAL -o build/seq/rtl.vvp $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v \
+	  rtl/babra_seq.sv tests/seq/babra_seq_tb.sv 2> build/seq/rtl.warnings
 	vvp -n build/seq/rtl.vvp | tee build/seq/rtl.log
 	grep -q "^seq_failures = 0$$" build/seq/rtl.log
 	iverilog -g2012 -DFUNCTIONAL -o build/seq/gates.vvp $(STDCELL)/verilog/sg13g2_stdcell.v \

@@ -7,7 +7,8 @@ changed and the bench or run that covers it. R1 to R13 come from the first
 review (BABRA plan review), C1 to C5 from the second, which simulated nothing.
 D1 to D10 come from the review of the first transistor cut, which read its
 netlists, waveforms and CI run, and P1 to P5 from one more review of the plan
-as changed after it. S1 comes from our own mismatch runs at every corner.
+as changed after it. S1 comes from our own mismatch runs at every corner, S2
+from our own run of the whole converter at the slow corner.
 
 .. list-table::
    :header-rows: 1
@@ -287,3 +288,9 @@ as changed after it. S1 comes from our own mismatch runs at every corner.
      - high
      - CML of 0.30 to 0.37 V, larger preamp sinks, 114 kohm loads.
      - cmp_offset at all three corners, 30 samples
+   * - S2
+     - At ss_0v95_m20 the whole converter settles stage 1 in 51.2 ns, since
+       A2RST rose 2.5 ns after PH1.
+     - low
+     - A2RST from PH1 through kit cells, stage-2 reset factor 0.4.
+     - settle with the sequencer's gate netlist, X1 of 0.37 and 0.48 V

@@ -155,7 +155,16 @@ module babra_seq (
   assign capa  = rstn && h1;
   assign cinc  = ph1 || !cin_open;
 
-  assign a2rst = !rstn || reset2 || (ph1 && !idle1);
+  // Stage 2's reset is the step that stage 1 amplifies, so it must start with
+  // PH1. Kit cells keep it two gates and a buffer from the pin; as mapped, it
+  // went through LAT1, which the comparators load, and rose 2.5 ns into PH1
+  // at ss_0v95_m20.
+  logic reset2_phase_n, reset2_idle, a2rst_core;
+  assign reset2_idle = rstn && !reset2;
+  sg13g2_nand2_1 a2rst_phase (.Y(reset2_phase_n), .A(ph1), .B(!idle1));
+  sg13g2_nand2_1 a2rst_merge (.Y(a2rst_core), .A(reset2_phase_n), .B(reset2_idle));
+  sg13g2_buf_8   a2rst_drive (.X(a2rst), .A(a2rst_core));
+
   assign t2g   = !ph1 && !settle2;
   assign t2h   = rstn && ph1 && !idle1 && decision;
   assign t2l   = rstn && ph1 && !idle1 && !decision;

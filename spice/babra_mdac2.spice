@@ -154,10 +154,11 @@ XMM2P M2P CINC SUMP VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68
 XMCAP CIP CAP SUMP VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ as XMTG, in series with Cin in the capture loop
 XMCIP CIP CINC VCMR VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMRSP SUMP RST VCMR VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* Reset divider: XMRG has half the resistance of XMRO, so the reset feedback factor is about 1/3 and the
-* reset loop keeps its phase margin under the 4 pF reset load. The output then rests at VCMR plus 3 offsets.
+* Reset divider: XMRG has two thirds of the resistance of XMRO, so the reset feedback factor is about 0.4.
+* The output then rests at VCMR plus 2.5 offsets. A third, as in stage 1, left stage 1's residue settling
+* 0.8 ns later at ss_0v95_m20, because this reset is the step that stage 1 amplifies.
 XMROP OUTP RST GP VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ four times the first cut, as Coff grew from 1 to 3 pF
-XMRGP GP RST VCMR VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XMRGP GP RST VCMR VSS sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XCWSP SUMP VSS cparasitic c=15f
 * The drawn stage 1's top plate has 63 fF of wiring to nets other than its own input and summing node, 6.6 fF
 * of it to the other top plate, which counts twice for a differential step. It lifts the reference gain but not
@@ -298,7 +299,7 @@ XMCAN CIN CAP SUMN VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u
 XMCIN CIN CINC VCMR VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMRSN SUMN RST VCMR VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMRON OUTN RST GN VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMRGN GN RST VCMR VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XMRGN GN RST VCMR VSS sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XCWSN SUMN VSS cparasitic c=15f
 XCWTN TOPN VSS cparasitic c=75f
 XCWCN CIN VSS cparasitic c=15f
