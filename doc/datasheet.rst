@@ -34,7 +34,10 @@ Ports
    * - RSTN
      - in
      - low: the sequencer parks in h1 with the sampler and both stages in reset;
-       must stay low for 2 us after the supply is up, while the bias settles
+       must stay low for 2 us after the supply is up, while the bias settles.
+       RSTN must rise while PH2 is high. Released while PH1 is high or in the
+       gap before it, the sequencer runs a phase off and every word is wrong
+       until the next reset.
    * - FEN, FSTG, FBIT
      - in
      - forced frame: enable, stage (0 for stage 1, 1 for stage 2) and bit;
@@ -44,8 +47,8 @@ Ports
      - raw decisions, RAW[12] = b1; valid while RDY is high
    * - RDY
      - out
-     - high from the end of h13 to the end of the next h1 (about 250 ns), for
-       every frame that started after RSTN rose
+     - high from the end of h13 to the end of the next h0 (three half
+       cycles), for every frame that started after RSTN rose
 
 Conversion
 ----------

@@ -8,7 +8,8 @@ review (BABRA plan review), C1 to C5 from the second, which simulated nothing.
 D1 to D10 come from the review of the first transistor cut, which read its
 netlists, waveforms and CI run, and P1 to P5 from one more review of the plan
 as changed after it. S1 comes from our own mismatch runs at every corner, S2
-from our own run of the whole converter at the slow corner.
+from our own run of the whole converter at the slow corner, S3 from the
+sequencer testbench read against the datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -294,3 +295,10 @@ from our own run of the whole converter at the slow corner.
      - low
      - A2RST from PH1 through kit cells, stage-2 reset factor 0.4.
      - settle with the sequencer's gate netlist, X1 of 0.37 and 0.48 V
+   * - S3
+     - The datasheet gave no RSTN timing against the clock, and gave RDY one
+       half cycle too long.
+     - medium
+     - Datasheet: RSTN rises while PH2 is high; RDY is high for three half
+       cycles.
+     - sequencer testbench, RDY checked every half cycle

@@ -45,7 +45,7 @@ deck. Every miss stands in `signoff/pending` with its reason.
 | Input-referred noise, uV rms (250 at most) | no figure | no figure | no figure | noise, vn_uv | missed (634, 562 and 729 uV to 100 GHz, not converged) |
 | Phase margin, worst loop, deg (60 at least) | 64.7 | 69.8 | 61.5 | stab, pm_deg | met |
 | Bias start-up, % of working point (95 to 105) | | 99.93 (least) | | startup, iref_pct | met at every corner |
-| Calibrated SNDR and SFDR, model radix agreement, calibration engine rows | | | | model, cal benches | not built |
+| Calibrated SNDR and SFDR, model radix agreement, calibration engine rows | | | | model, cal benches | not built; the noise estimate alone already misses the SNDR row |
 
 Each MDAC now sends two of the 40 units on its input straight to the summing
 node (Cx). They carry the signal but no reference, so they balance the
