@@ -141,8 +141,8 @@ sequencer testbench read against the datasheet.
        has no stated relation to the frame.
      - medium
      - Rule for the engine: discard the first word after any change of FEN,
-       FSTG or FBIT. RAW holds from the end of h13 to the end of the next
-       h1 (250 ns).
+       FSTG or FBIT. RAW holds from the end of h13 until bit 1 opens in the
+       next h1, three half cycles.
      - pending, with the engine
    * - C5
      - Nothing zeroes the input during calibration.

@@ -27,23 +27,23 @@ radices are measured with forced frames and the code is rebuilt with them.
 The whole converter runs in transistors at three corners, with stage 1
 simulated from the extraction of its layout and the other blocks from their
 schematics (junction areas and estimated wire loads). Figures are from
-`make test` on a clean clone of commit a2bb92f (74 minutes on 8 cores); the
-commits after it change documents, signoff/pending and one comment in the adc
-deck. Every miss stands in `signoff/pending` with its reason.
+`make test` on a clean clone of commit 2ba579f (71 minutes on 8 cores); the
+commits after it change documents and signoff/pending only. Every miss stands
+in `signoff/pending` with its reason.
 
 | Row (limit) | tt_1v00_27 | ss_0v95_m20 | ff_1v10_85 | Bench, figure | Status |
 |---|---|---|---|---|---|
-| Largest conversion error, 10-bit LSB (1 at most) | 0.224 | 0.179 | 0.256 | adc, err_lsb | met |
-| Power, mW (2 at most, typical only) | 1.83 | | | adc, power_mw | met |
-| First word against the second, codes (5 at most, project row) | 0 | 1.75 | 0 | adc, first_frame_codes | met |
+| Largest conversion error, 10-bit LSB (1 at most) | 0.151 | 0.182 | 0.153 | adc, err_lsb | met |
+| Power, mW (2 at most, typical only) | 1.82 | | | adc, power_mw | met |
+| First word against the second, codes (5 at most, project row) | 0 | 1.75 | 0.33 | adc, first_frame_codes | met |
 | Stage-1 signal gain (1.75 to 1.90, 10 samples a corner) | 1.807 to 1.809 | 1.808 to 1.810 | 1.803 to 1.805 | radix, ra1 | met |
 | Stage-2 signal gain (1.75 to 1.90, 10 samples a corner) | 1.815 to 1.818 | 1.816 to 1.818 | 1.812 to 1.815 | radix, ra2 | met |
-| Sampler offset at X1, mean +-3 sigma, mV (+-5, project row) | -7.82 to +7.86 | -7.34 to +7.65 | -9.06 to +8.12 | radix, smp_offset_mv | missed |
-| Stage-1 settling to 0.1 %, ns (50 at most), extracted | 35.82 | 48.95 | 27.18 | settle, ts_ns | met |
-| Sampler THD on X1, dB (-66 at most) | -83.7 | -79.9 | -76.2 | thd, thd_db | met |
+| Sampler offset at X1, mean +-3 sigma, mV (+-5, project row) | -6.93 to +7.01 | -6.52 to +6.83 | -7.81 to +7.03 | radix, smp_offset_mv | missed (signoff judges tt; ss and ff from the same run's samples) |
+| Stage-1 settling to 0.1 %, ns (50 at most), extracted | 33.53 | 48.76 | 34.46 | settle, ts_ns | met |
+| Sampler THD on X1, dB (-66 at most) | -83.8 | -79.8 | -76.2 | thd, thd_db | met |
 | Comparator offset, mean +-3 sigma, mV (+-8, 30 samples a corner) | -4.24 to +3.48 | -5.54 to +2.32 | -6.92 to +6.24 | cmpos, offset_mv | met |
-| Input-referred noise, uV rms (250 at most) | no figure | no figure | no figure | noise, vn_uv | missed (634, 562 and 729 uV to 100 GHz, not converged) |
-| Phase margin, worst loop, deg (60 at least) | 64.7 | 69.8 | 61.5 | stab, pm_deg | met |
+| Input-referred noise, uV rms (250 at most) | no figure | no figure | no figure | noise, vn_uv | missed (632, 560 and 728 uV to 100 GHz, not converged) |
+| Phase margin, worst loop, deg (60 at least) | 64.6 | 69.8 | 61.5 | stab, pm_deg | met |
 | Bias start-up, % of working point (95 to 105) | | 99.93 (least) | | startup, iref_pct | met at every corner |
 | Calibrated SNDR and SFDR, model radix agreement, calibration engine rows | | | | model, cal benches | not built; the noise estimate alone already misses the SNDR row |
 
@@ -51,21 +51,29 @@ Each MDAC now sends two of the 40 units on its input straight to the summing
 node (Cx). They carry the signal but no reference, so they balance the
 charge that the top plates' wiring and switches take from the reference, and
 the ratio of reference gain to signal gain fell from 1.059 to about 1.01. The
-calibrated code has 6457 codes per volt at typical (6590 nominal), where it
+calibrated code has 6456 codes per volt at typical (6590 nominal), where it
 had 6128. The planted comparator fault is caught by cmp_offset.
 
 The comparator stores its latch-side plates at 0.30 to 0.37 V and has larger
-preamp sinks, so its offset holds at every corner (the cmp_offset_ff note).
+preamp sinks, so its offset holds at every corner (note "Comparator offset at
+the fast corner").
 The cmpos deck runs at reltol 5e-5, because at 1e-4 a latch that
 regenerates slowly from balanced inputs while its comparator stores stopped
 single runs on 'timestep too small'. The adc deck, which stopped at
-tt_1v00_27 at 2e-4, runs at 5e-5 as well. The adc runs took 3276 s
-(tt), 3649 s (ss) and 3176 s (ff) of analysis, three at once beside the
+tt_1v00_27 at 2e-4, runs at 5e-5 as well. The adc runs took 3146 s
+(tt), 3548 s (ss) and 3134 s (ff) of analysis, three at once beside the
 other benches.
+
+The settle bench drives stage 1's controls from the sequencer's gate netlist
+and runs a residue near 0.37 V beside the largest ones. Stage 2's reset,
+which the mapped netlist let rise 2.5 ns into PH1 at ss_0v95_m20, now follows
+PH1 through kit cells within 0.26 to 0.92 ns, and stage 2's reset feedback is
+0.4 (note "Stage-1 settling late in the whole converter at the slow
+corner").
 
 The drawn stage 1 (layout/babra_mdac1.py, 878.2 x 176.8 um) has no DRC
 error and matches its schematic in signoff's LVS, its extracted settling is
-met at every corner (35.84, 49.02 and 27.18 ns in
+met at every corner (33.51, 48.63 and 34.68 ns in
 signoff/babra_mdac1.toml), and the planted open is caught by LVS.
 
 ![Stage-1 MDAC layout](doc/layout.png)
