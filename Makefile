@@ -88,8 +88,15 @@ layout: build/layout/babra_mdac1.gds
 	  || { grep "Violated rules" build/layout/drc.log >&2; exit 1; }
 	signoff extract signoff/babra_mdac1.toml babra_mdac1
 
+# CALIBRATION ON THE MODEL
+# make cal PLUSARGS="+ra1=1.76 +ra2=1.88 +vin=0.003" sets the model and the held input
+PLUSARGS ?=
+
+cal:
+	$(PYTHON) benches/icarus_bench.py calrun $(PLUSARGS)
+
 # NOT BUILT YET
-cal model-check sndr:
+model-check sndr:
 	@echo "make $@: not built yet; it stands in signoff/pending" >&2; exit 2
 
 clean:

@@ -63,11 +63,63 @@ the radices of the residues made after bit k (W13 = 1, W1 = ra1^6 ra2^6), scaled
 by 1.82^12 / (ra1^6 ra2^6) so that it reads about 6590 codes per volt whatever
 the radices.
 
+Calibration
+-----------
+
+The calibration engine (babra_cal) sits in the digital core. It reads RAW on
+every RDY, drives FEN, FSTG and FBIT, and gives the calibrated code with the two
+radices. After reset both radices are 1.82 and codes are already valid.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - in
+     - engine clock, 50 MHz nominal, 20 MHz at least, asynchronous to PH1 and PH2
+   * - rst_n
+     - in
+     - asynchronous reset, active low
+   * - raw[12:0], rdy
+     - in
+     - RAW and RDY of the converter; rdy is synchronised inside
+   * - start
+     - in
+     - a rising edge, sampled on clk, starts a calibration (a one-cycle pulse or
+       a level); ignored while a calibration runs
+   * - fen, fstg, fbit
+     - out
+     - forcing controls to the converter, from flip-flops
+   * - code[29:0]
+     - out
+     - calibrated code, signed, 14 integer and 16 fractional bits, scaled by
+       1.82^12 / (ra1^6 ra2^6)
+   * - code_valid
+     - out
+     - one clk cycle for every new code
+   * - ra1[17:0], ra2[17:0]
+     - out
+     - radices, unsigned, 16 fractional bits
+   * - done
+     - out
+     - the last calibration has finished, accepted or rejected; low from start
+   * - reject
+     - out
+     - the last calibration was rejected and the radices from before it are kept
+
 A forced frame at zero input measures one radix. With FSTG = 0 the bit b1 is
 FBIT; with FSTG = 1 stage 1 samples X1 with both top plates on VCMR and b2 is
 FBIT. The word with the forced 1 less the word with the forced 0 is
 2 W(k+1) (ra estimate - ra), and the radix is updated by 2^-14 times that
-error, stage 1 and stage 2 in turn.
+error. A calibration starts both radices from 1.82 and runs 256 updates of each
+stage in turn, which take a 0.07 error below 2^-16 at the slowest rate (3.3 % a
+step for stage 2 at ra = 1.75). Each update takes a fresh pair of words. The
+first word after any change of FEN, FSTG or FBIT is dropped, because the change
+may land on either side of the latch at the end of h15, so an update takes four
+frames and a calibration about 2050 frames (2.05 ms). When it ends, FEN falls
+and the first normal word after it is dropped as well.
 
 During forced frames the controller must hold the input at zero differential
 within +-5 mV, for example by selecting a shorted channel of its own input
@@ -76,3 +128,30 @@ zeroing switch, because every node ahead of the capture sits near 0.5 V, where
 a switch would float. The window follows from a stage-2 forced frame at
 ra = 1.90, where X1 may reach only 11.7 mV before the forced residue leaves the
 redundancy, less the sampler's own offset of up to 5 mV at 3 sigma.
+
+A forced pair is rejected when:
+
+- the decisions of either word after the forced bit never change,
+- the update would take the radix outside 1.625 to 2.0, where the weights and
+  the scale factor overflow,
+- from the fifth update of its stage on, the error lies outside
+  2 W(k+1) [ra estimate - 1.95, ra estimate - 1.70] widened by 16 codes.
+
+The window holds only to first order in the radix error. Starting from 1.82
+with true radices of 1.90 in both stages, the first stage-1 error lies 1.3 codes
+beyond it, so the first four pairs of each stage face the other two tests
+alone. A reject stops the calibration, restores the radices from before start,
+and raises reject with done. An input left at a rail, +30 mV at ra = 1.82 and
++15 mV at ra = 1.90 drive a forced residue out of the redundancy, so the later
+decisions of that word stay at one level.
+
+RAW holds from the end of h13 until bit 1 opens again in the next h1, which is
+187.5 ns after RDY rises. The engine takes RAW on the third clk edge after RDY
+rises at the latest, so clk must exceed 16 MHz, and 20 MHz leaves 37.5 ns for
+the synchroniser to settle. Each pair takes about 60 clk cycles of arithmetic
+against the 80 cycles of four frames at 20 MHz. A code follows RDY by at most
+18 clk cycles (0.9 us at 20 MHz).
+
+With the model's reference gain equal to its signal gain, the code reads
+1.82^12 / h = 6604 codes per volt. Inside full scale it stays within the
+quantisation of one code at the true radices plus what the radix errors move.

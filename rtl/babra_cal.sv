@@ -21,9 +21,12 @@ module babra_cal (
   localparam logic [17:0] RADIX_HIGH  = 18'd127795;       // 1.95
   localparam logic [17:0] RADIX_LOW   = 18'd111411;       // 1.70
   localparam logic [26:0] FULL_GAIN   = 27'd86563855;     // 1.82^12
+  localparam logic signed [19:0] RADIX_FLOOR   = 20'sd106496;  // 1.625
+  localparam logic signed [19:0] RADIX_CEILING = 20'sd131072;  // 2.0
   localparam logic [27:0] UNIT        = 28'd65536;
   localparam logic signed [31:0] WIDENING = 32'sd1048576; // 16 codes
   localparam logic [9:0]  UPDATES     = 10'd512;          // 256 a stage
+  localparam logic [9:0]  WINDOW_FROM = 10'd8;            // 4 a stage
 
   // WORD CAPTURE
   // RDY passes two synchronising flip-flops and RAW is taken one cycle later,
@@ -184,7 +187,7 @@ module babra_cal (
   logic [9:0]         updates;
   logic [17:0]        saved1, saved2;
   logic signed [31:0] sum, limit_low, limit_high;
-  logic signed [17:0] step_size;
+  logic signed [19:0] next_radix;
   logic [28:0]        bound_high, bound_low;
   logic [27:0]        remainder;
   logic [28:0]        trial;
@@ -212,7 +215,7 @@ module babra_cal (
       sum           <= '0;
       limit_low     <= '0;
       limit_high    <= '0;
-      step_size     <= '0;
+      next_radix    <= '0;
       bound_high    <= '0;
       bound_low     <= '0;
       converting    <= '0;
@@ -376,15 +379,21 @@ module babra_cal (
 
         // window 2 W(k+1) [ra - 1.95, ra - 1.70] widened, and the rounded step
         LIMITS: begin
+          next_radix <= $signed({2'b00, pair_stage ? ra2 : ra1}) - 20'(((sum + 32'sd8192) >>> 14));
           limit_low  <= {3'd0, weight[first], 1'b0} - {2'd0, bound_high, 1'b0} - WIDENING;
           limit_high <= {3'd0, weight[first], 1'b0} - {2'd0, bound_low, 1'b0} + WIDENING;
-          step_size  <= 18'((sum + 32'sd8192) >>> 14);
           step       <= CHECK;
         end
 
+        // The window holds the error only to first order in the radix error.
+        // From 1.82 at a true radix of 1.90 in both stages the first stage-1
+        // error overshoots the window by a code, so the first pairs of each
+        // stage face the flat-word test alone. A radix outside 1.625 to 2 is
+        // refused at every pair, because the weights and the scale would overflow.
         CHECK: begin
           release_pair <= 1'b1;
-          if (sum < limit_low || sum > limit_high || flat_one || flat_zero) begin
+          if ((updates >= WINDOW_FROM && (sum < limit_low || sum > limit_high)) || flat_one || flat_zero
+              || next_radix < RADIX_FLOOR || next_radix >= RADIX_CEILING) begin
             reject      <= 1'b1;
             ra1         <= saved1;
             ra2         <= saved2;
@@ -393,9 +402,9 @@ module babra_cal (
             end_cal     <= 1'b1;
           end else begin
             if (pair_stage)
-              ra2 <= ra2 - step_size;
+              ra2 <= next_radix[17:0];
             else
-              ra1 <= ra1 - step_size;
+              ra1 <= next_radix[17:0];
             updates <= updates + 10'd1;
             if (updates == UPDATES - 10'd1) begin
               calibrating <= 1'b0;

@@ -1,0 +1,69 @@
+// One calibration of the engine on the real-number model, with the model's parameters from plusargs.
+`timescale 1ns/1ps
+module calrun;
+
+  localparam real HALF     = 62.5;
+  localparam real GAP      = 2.0;
+  localparam real CLK_HALF = 10.0;      // 50 MHz
+  localparam int  MOST_FRAMES = 4000;
+
+  real vinp = 0.5, vinn = 0.5, vrp = 0.2, vrn = 0.0, vcmr = 0.1;
+  real vin = 0.0;
+  logic ph1 = 0, ph2 = 0, rstn = 0;
+  logic fen, fstg, fbit;
+  logic [12:0] raw;
+  logic rdy;
+  logic clk = 0, rst_n = 0, start = 0;
+  logic signed [29:0] code;
+  logic code_valid, done, reject;
+  logic [17:0] ra1, ra2;
+
+  babra_adc_model adc (.*);
+  babra_cal cal (.*);
+
+  always begin
+    #(GAP / 2) ph1 = 1;
+    #(HALF - GAP) ph1 = 0;
+    #(GAP) ph2 = 1;
+    #(HALF - GAP) ph2 = 0;
+    #(GAP / 2);
+  end
+
+  initial begin
+    #2.3;
+    forever #(CLK_HALF) clk = !clk;
+  end
+
+  integer frames = 0;
+  always @(posedge rdy) frames++;
+
+  initial begin
+    // input held during calibration, differential V
+    void'($value$plusargs("vin=%f", vin));
+    vinp = 0.5 + vin / 2;
+    vinn = 0.5 - vin / 2;
+
+    #(4 * HALF);
+    rst_n = 1;
+    // RSTN rises while PH2 is high
+    #(3 * HALF + 30);
+    rstn = 1;
+
+    @(negedge clk) start = 1;
+    @(negedge clk) start = 0;
+    wait (done === 1'b1 || frames > MOST_FRAMES);
+    if (done !== 1'b1) begin
+      $display("done did not rise within %0d frames", MOST_FRAMES);
+      $finish;
+    end
+
+    $display("model: ra1 %.6f, ra2 %.6f, gref1 %.4f, gref2 %.4f, input %+.4f V", adc.ra1, adc.ra2,
+             adc.gref1, adc.gref2, vin);
+    $display("frames run: %0d", frames);
+    $display("ra1 = %.6f", ra1 / 65536.0);
+    $display("ra2 = %.6f", ra2 / 65536.0);
+    $display("reject = %0d", reject);
+    $finish;
+  end
+
+endmodule
