@@ -148,7 +148,7 @@ decisions of that word stay at one level.
 RAW holds from the end of h13 until bit 1 opens again in the next h1, which is
 187.5 ns after RDY rises. The engine takes RAW on the third clk edge after RDY
 rises at the latest, so clk must exceed 16 MHz, and 20 MHz leaves 37.5 ns for
-the synchroniser to settle. Each pair takes about 60 clk cycles of arithmetic
+the synchroniser to settle. Each pair takes 73 clk cycles of arithmetic
 against the 80 cycles of four frames at 20 MHz. A code follows RDY by at most
 18 clk cycles (0.9 us at 20 MHz).
 

@@ -123,16 +123,20 @@ module babra_cal (
     end
 
   // SHARED MULTIPLIER
-  // The 28-bit operand goes in as two 14-bit halves on successive cycles and
-  // the partial products are added on a third, so no path holds more than
-  // one 18 x 18 multiply or one wide add.
-  typedef enum logic [3:0] {WEIGHT, DIVIDE, SCALE, IDLE, CONVERT, WAIT_PAIR, ERROR, BOUND, LIMITS, CHECK} step_t;
+  // The 28-bit operand goes in as two 14-bit halves on successive cycles,
+  // each half and the radix from registers, and the partial products are
+  // added on a fourth cycle, so no path holds more than one 18 x 18 multiply
+  // or one wide add.
+  typedef enum logic [3:0] {WEIGHT, DIVIDE, SCALE, IDLE, CONVERT, WAIT_PAIR, ERROR, BOUND, LIMITS, MARGIN, CHECK} step_t;
 
   step_t       step;
   logic [4:0]  index;
   logic [1:0]  phase;
   logic [27:0] multiplicand;
   logic [17:0] multiplier;
+  logic [13:0] operand_half;
+  logic [17:0] operand_radix;
+  logic        multiplying;
   logic [31:0] upper_part, lower_part;
   logic [35:0] product;
   logic [45:0] full_product;
@@ -161,7 +165,8 @@ module babra_cal (
     endcase
   end
 
-  assign product      = {4'd0, phase[0] ? multiplicand[13:0] : multiplicand[27:14]} * multiplier;
+  assign multiplying  = step == WEIGHT || step == SCALE || step == BOUND;
+  assign product      = {4'd0, operand_half} * operand_radix;
   assign full_product = {upper_part, 14'd0} + {14'd0, lower_part};
   assign result       = full_product[44:16];
 
@@ -187,6 +192,7 @@ module babra_cal (
   logic [9:0]         updates;
   logic [17:0]        saved1, saved2;
   logic signed [31:0] sum, limit_low, limit_high;
+  logic signed [17:0] rounded;
   logic signed [19:0] next_radix;
   logic [28:0]        bound_high, bound_low;
   logic [27:0]        remainder;
@@ -203,6 +209,8 @@ module babra_cal (
       step          <= WEIGHT;
       index         <= 5'd12;
       phase         <= '0;
+      operand_half  <= '0;
+      operand_radix <= '0;
       upper_part    <= '0;
       lower_part    <= '0;
       ra1           <= RADIX_START;
@@ -215,6 +223,7 @@ module babra_cal (
       sum           <= '0;
       limit_low     <= '0;
       limit_high    <= '0;
+      rounded       <= '0;
       next_radix    <= '0;
       bound_high    <= '0;
       bound_low     <= '0;
@@ -244,14 +253,26 @@ module babra_cal (
       if (start && !start_last && !calibrating && !finishing)
         start_request <= 1'b1;
 
+      if (multiplying) begin
+        phase <= phase + 2'd1;
+        case (phase)
+          2'd0: begin
+            operand_half  <= multiplicand[27:14];
+            operand_radix <= multiplier;
+          end
+          2'd1: begin
+            upper_part   <= product[31:0];
+            operand_half <= multiplicand[13:0];
+          end
+          2'd2: lower_part <= product[31:0];
+          default: ;
+        endcase
+      end
+
       case (step)
         // W(k) = W(k+1) r(k+1), from k = 12 down to 1
         WEIGHT: begin
-          phase <= phase + 2'd1;
-          if (phase == 2'd0) upper_part <= product[31:0];
-          if (phase == 2'd1) lower_part <= product[31:0];
-          if (phase == 2'd2) begin
-            phase <= '0;
+          if (phase == 2'd3) begin
             weight[index] <= result[27:0];
             index <= index - 5'd1;
             if (index == 5'd1) begin
@@ -286,11 +307,7 @@ module babra_cal (
         end
 
         SCALE: begin
-          phase <= phase + 2'd1;
-          if (phase == 2'd0) upper_part <= product[31:0];
-          if (phase == 2'd1) lower_part <= product[31:0];
-          if (phase == 2'd2) begin
-            phase <= '0;
+          if (phase == 2'd3) begin
             scaled[index] <= result[26:0];
             index <= index + 5'd1;
             if (index == 5'd13) begin
@@ -362,11 +379,7 @@ module babra_cal (
 
         // 1.95 W(k+1) and 1.70 W(k+1)
         BOUND: begin
-          phase <= phase + 2'd1;
-          if (phase == 2'd0) upper_part <= product[31:0];
-          if (phase == 2'd1) lower_part <= product[31:0];
-          if (phase == 2'd2) begin
-            phase <= '0;
+          if (phase == 2'd3) begin
             if (index[0]) begin
               bound_low <= result;
               step      <= LIMITS;
@@ -379,9 +392,16 @@ module babra_cal (
 
         // window 2 W(k+1) [ra - 1.95, ra - 1.70] widened, and the rounded step
         LIMITS: begin
-          next_radix <= $signed({2'b00, pair_stage ? ra2 : ra1}) - 20'(((sum + 32'sd8192) >>> 14));
-          limit_low  <= {3'd0, weight[first], 1'b0} - {2'd0, bound_high, 1'b0} - WIDENING;
-          limit_high <= {3'd0, weight[first], 1'b0} - {2'd0, bound_low, 1'b0} + WIDENING;
+          limit_low  <= {3'd0, weight[first], 1'b0} - {2'd0, bound_high, 1'b0};
+          limit_high <= {3'd0, weight[first], 1'b0} - {2'd0, bound_low, 1'b0};
+          rounded    <= 18'((sum + 32'sd8192) >>> 14);
+          step       <= MARGIN;
+        end
+
+        MARGIN: begin
+          limit_low  <= limit_low - WIDENING;
+          limit_high <= limit_high + WIDENING;
+          next_radix <= $signed({2'b00, pair_stage ? ra2 : ra1}) - 20'(rounded);
           step       <= CHECK;
         end
 
