@@ -68,7 +68,7 @@ Calibration
 
 The calibration engine (babra_cal) sits in the digital core. It reads RAW on
 every RDY, drives FEN, FSTG and FBIT, and gives the calibrated code with the two
-radices. After reset both radices are 1.82 and codes are already valid.
+radices. From reset until the first calibration the codes use radices of 1.82.
 
 .. list-table::
    :header-rows: 1
@@ -138,12 +138,12 @@ A forced pair is rejected when:
   2 W(k+1) [ra estimate - 1.95, ra estimate - 1.70] widened by 16 codes.
 
 The window holds only to first order in the radix error. Starting from 1.82
-with true radices of 1.90 in both stages, the first stage-1 error lies 1.3 codes
-beyond it, so the first four pairs of each stage face the other two tests
-alone. A reject stops the calibration, restores the radices from before start,
-and raises reject with done. An input left at a rail, +30 mV at ra = 1.82 and
-+15 mV at ra = 1.90 drive a forced residue out of the redundancy, so the later
-decisions of that word stay at one level.
+with true radices of 1.90 in both stages, the first stage-1 error lies up to
+1.3 codes beyond it, so the first four pairs of each stage face the other two
+tests alone. A reject stops the calibration, restores the radices from before
+start, and raises reject with done. An input left at a rail, +30 mV at
+ra = 1.82 and +15 mV at ra = 1.90 drive a forced residue out of the redundancy,
+so the later decisions of that word stay at one level.
 
 RAW holds from the end of h13 until bit 1 opens again in the next h1, which is
 187.5 ns after RDY rises. The engine takes RAW on the third clk edge after RDY
@@ -153,5 +153,6 @@ against the 80 cycles of four frames at 20 MHz. A code follows RDY by at most
 18 clk cycles (0.9 us at 20 MHz).
 
 With the model's reference gain equal to its signal gain, the code reads
-1.82^12 / h = 6604 codes per volt. Inside full scale it stays within the
-quantisation of one code at the true radices plus what the radix errors move.
+1.82^12 / h = 6604 codes per volt. After calibration the model bench (calbench)
+finds every code within 1.8 codes of 1.82^12 Vin / h for true radices from 1.75
+to 1.90, over-range inputs of +-0.41 V included.

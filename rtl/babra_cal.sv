@@ -406,10 +406,10 @@ module babra_cal (
         end
 
         // The window holds the error only to first order in the radix error.
-        // From 1.82 at a true radix of 1.90 in both stages the first stage-1
-        // error overshoots the window by a code, so the first pairs of each
-        // stage face the flat-word test alone. A radix outside 1.625 to 2 is
-        // refused at every pair, because the weights and the scale would overflow.
+        // From 1.82 at true radices of 1.90 the first stage-1 error lies up to
+        // 1.3 codes outside it, so the first four pairs of each stage face the
+        // other tests alone. A radix outside 1.625 to 2 is refused at every
+        // pair, because the weights and the scale would overflow.
         CHECK: begin
           release_pair <= 1'b1;
           if ((updates >= WINDOW_FROM && (sum < limit_low || sum > limit_high)) || flat_one || flat_zero

@@ -105,11 +105,9 @@ module calbench;
   endfunction
 
   // RADIX BOUNDS
-  // At the true radices a forced pair's error is the difference of the two
-  // unresolved residues, at most 2 codes, and the rounded step leaves 1/8 code
-  // more. The radices settle where both pairs read zero, so each radix lies
-  // within |M^-1| (2.125, 2.125) of the truth, M being the pairs' sensitivity
-  // to the two radices; 2^-15 covers the 16 fractional bits.
+  // Basis: a pair's error is off by up to 2 codes of unresolved residue and
+  // 1/8 code of rounding, which |M^-1| of the pairs' sensitivity M carries to
+  // the radices; 2^-15 covers the 16 fractional bits.
   task automatic radix_bounds(input real vin, input real true1, input real true2,
                               output real bound1, output real bound2);
     logic [13:1] one [1:2], zero [1:2];
@@ -134,13 +132,9 @@ module calbench;
   endfunction
 
   // CODE BOUND
-  // The code is 1.82^12 times the sum of +-1/P(k), P(k) the product of the
-  // radices of residues 2 to k. Radices anywhere within their bounds move the
-  // code by at most 1.82^12 times the sum of the largest |1/P'(k) - 1/P(k)|,
-  // taken at a corner of the bounds because 1/P'(k) is monotonic in each radix.
-  // The unresolved residue X13 - b13 h adds 1.82^12 |X13 - b13 h| / (h P(13)),
-  // where |X13 - b13 h| is at most h inside full scale and h / (ra - 1) beyond
-  // it, and rounding adds 0.05 codes.
+  // Basis: radices within their bounds move the code by at most 1.82^12 times
+  // the sum of |1/P'(k) - 1/P(k)| (largest at a corner of the bounds), and the
+  // unresolved residue adds 1.82^12 / P(13), divided by ra - 1 beyond full scale.
   function automatic real code_bound(input real vin, input real true1, input real true2,
                                      input real bound1, input real bound2);
     real product, sum, largest, unresolved, smallest;
