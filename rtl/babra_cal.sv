@@ -138,8 +138,7 @@ module babra_cal (
   logic [17:0] operand_radix;
   logic        multiplying;
   logic [31:0] upper_part, lower_part;
-  logic [35:0] product;
-  logic [45:0] full_product;
+  logic [31:0] product;
   logic [28:0] result;
 
   logic [27:0] weight [1:13];            // bit k is worth W(k)
@@ -166,13 +165,15 @@ module babra_cal (
   end
 
   assign multiplying  = step == WEIGHT || step == SCALE || step == BOUND;
-  assign product      = {4'd0, operand_half} * operand_radix;
-  assign full_product = {upper_part, 14'd0} + {14'd0, lower_part};
-  assign result       = full_product[44:16];
+  assign product      = operand_half * operand_radix;
+  assign result       = 29'(({upper_part, 14'd0} + {14'd0, lower_part}) >> 16);
 
   // FORCED PAIR CHECKS
   logic        flat_one, flat_zero;
   logic        bit_one, bit_zero;
+  logic [3:0]  position;                 // bit k of a word is word[13 - k]
+
+  assign position = 4'(5'd13 - index);
 
   always_comb begin
     if (pair_stage) begin
@@ -182,8 +183,8 @@ module babra_cal (
       flat_one  = pair_one[11:0] == '0 || pair_one[11:0] == '1;
       flat_zero = pair_zero[11:0] == '0 || pair_zero[11:0] == '1;
     end
-    bit_one  = pair_one[5'd13 - index];
-    bit_zero = pair_zero[5'd13 - index];
+    bit_one  = pair_one[position];
+    bit_zero = pair_zero[position];
   end
 
   // ARITHMETIC SEQUENCE
@@ -261,10 +262,10 @@ module babra_cal (
             operand_radix <= multiplier;
           end
           2'd1: begin
-            upper_part   <= product[31:0];
+            upper_part   <= product;
             operand_half <= multiplicand[13:0];
           end
-          2'd2: lower_part <= product[31:0];
+          2'd2: lower_part <= product;
           default: ;
         endcase
       end
@@ -344,13 +345,13 @@ module babra_cal (
 
         // code = sum of (2 bk - 1) times the scaled weight
         CONVERT: begin
-          if (converting[5'd13 - index])
+          if (converting[position])
             sum <= sum + term;
           else
             sum <= sum - term;
           index <= index + 5'd1;
           if (index == 5'd13) begin
-            code       <= converting[0] ? (sum + term) : (sum - term);
+            code       <= 30'(converting[0] ? sum + term : sum - term);
             code_valid <= 1'b1;
             step       <= IDLE;
           end
