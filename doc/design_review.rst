@@ -7,7 +7,10 @@ changed and the bench or run that covers it. R1 to R13 come from the first
 review (BABRA plan review), C1 to C5 from the second, which simulated nothing.
 D1 to D10 come from the review of the first transistor cut, which read its
 netlists, waveforms and CI run, and P1 to P5 from one more review of the plan
-as changed after it. S1 comes from our own mismatch runs at every corner, S2
+as changed after it. E1 to E11 come from a third review (Review of the
+corners-and-layout landing), which read the landed netlists, layout,
+extraction and CI run, and Q1 to Q5 from one more review of the plan as
+changed after it. S1 comes from our own mismatch runs at every corner, S2
 from our own run of the whole converter at the slow corner, S3 from the
 sequencer testbench read against the datasheet.
 
@@ -68,8 +71,10 @@ sequencer testbench read against the datasheet.
      - One forced pair gives one update, which leaves 2.7 LSB of error.
      - medium
      - Benches iterate on their own forced words until a step is below
-       2^-16; the engine runs a fixed count sized for the slowest rate.
-     - adc prints cal_iterations; the engine's bench is not built yet
+       2^-16. The engine runs a fixed count sized for the slowest rate, 256
+       updates a stage.
+     - adc prints cal_iterations; calbench checks both radices against their
+       bounds at true radices of 1.75 to 1.90
    * - R8
      - A free gain fits an inverted converter.
      - medium
@@ -99,7 +104,8 @@ sequencer testbench read against the datasheet.
      - medium
      - 14-bit signed integer part, 16 fractional bits, update count sized
        for 3.3 %.
-     - the engine's bench, not built yet (pending)
+     - calbench finds every code within its bound at true radices of 1.75 to
+       1.90, over-range inputs of +-0.41 V included
    * - R12
      - Residues reach +-0.444 V when the decision budget is spent.
      - low
@@ -117,8 +123,8 @@ sequencer testbench read against the datasheet.
      - medium
      - The code is multiplied by 1.82^12 / (ra1^6 ra2^6) before the fit; the
        unscaled code still forms the calibration error.
-     - adc (scaled code and gain bound); the engine takes the same rule
-       when it is built
+     - adc (scaled code and gain bound); babra_cal scales its code the same
+       way, and calbench checks each code against 1.82^12 Vin / h
    * - C2
      - Sampler offset at zero input can push a stage-2 forced residue out of
        range at ra = 1.90.
@@ -140,18 +146,19 @@ sequencer testbench read against the datasheet.
      - The engine could pair words of different forcing, because its clock
        has no stated relation to the frame.
      - medium
-     - Rule for the engine: discard the first word after any change of FEN,
-       FSTG or FBIT. RAW holds from the end of h13 until bit 1 opens in the
-       next h1, three half cycles.
-     - pending, with the engine
+     - The engine discards the first word after any change of FEN, FSTG or
+       FBIT, and takes RAW at most three clk periods after RDY rises. RAW
+       holds from the end of h13 until bit 1 opens in the next h1, three half
+       cycles.
+     - calbench, with clk at 19.98 MHz and unrelated to PH1 and PH2
    * - C5
      - Nothing zeroes the input during calibration.
      - medium
      - No zeroing switch (see D7): the nodes ahead of the capture sit near
        0.5 V, where any switch floats. The controller presents a zero within
        +-5 mV, and the engine rejects a pair that a bad input spoils.
-     - adc forced frames at +5 mV; the engine's reject rule waits for the
-       engine (pending)
+     - adc forced frames at +5 mV; calbench rejects +30 mV at ra = 1.82,
+       +15 mV at ra = 1.90 and 1 V, with the radices kept
    * - D1
      - The opamp's folded-cascode sinks sit in triode and starve the cascodes
        at ss_0v95_m20 (8 uA each), so the capture loop rings for the whole
@@ -223,10 +230,11 @@ sequencer testbench read against the datasheet.
        on the input corrupts ra1.
      - medium
      - No zeroing switch. The controller presents a zero within +-5 mV, and
-       the engine rejects a pair outside a widened radix interval or one
-       whose forced word never changes its later decisions.
-     - adc runs its forced frames at +5 mV; the engine's bench, not built
-       yet (pending)
+       the engine rejects a pair outside a widened radix interval (from the
+       fifth pair of each stage) or one whose forced word never changes its
+       later decisions.
+     - adc runs its forced frames at +5 mV; calbench accepts +-5 mV and
+       rejects +15 mV and +30 mV with the radices kept
    * - D8
      - The first word after RSTN was 42 codes off the second at
        ss_0v95_m20.
@@ -259,17 +267,21 @@ sequencer testbench read against the datasheet.
      - A zero window of +-30 mV lets a stage-2 forced residue clip at
        ra = 1.82.
      - high
-     - A +-5 mV window, the sampler offset held to 5 mV at 3 sigma, and a
-       reject on forced words whose later decisions never change.
-     - radix smp_offset_mv with the project row sampler_offset; the engine's
-       rules wait for the engine (pending)
+     - A +-5 mV window, a project row that holds the sampler offset to 5 mV
+       at 3 sigma (missed, see E7), and a reject on forced words whose later
+       decisions never change.
+     - radix smp_offset_mv with the project row sampler_offset (pending);
+       calbench rejects +30 mV at ra = 1.82 and +15 mV at ra = 1.90
    * - P3
      - A reject bound drawn at 1.75 and 1.90 rejects half of the good pairs
        at those radices.
      - high
      - The bound is 2 W(k+1) [ra_est - 1.95, ra_est - 1.70] widened by 16
-       codes.
-     - the engine's bench, not built yet (pending)
+       codes. It applies from the fifth pair of each stage, because from
+       1.82 at true radices of 1.90 the first stage-1 error lies up to 1.3
+       codes outside it.
+     - calbench accepts every pair at true radices of 1.75 and 1.90; its
+       model adds no noise
    * - P4
      - A quarter of a pair side cannot keep the cascodes on while the output
        slews 0.62 V.
@@ -284,6 +296,166 @@ sequencer testbench read against the datasheet.
      - The budget uses gamma nf kT/(beta Cc) for every opamp term, about
        225 uV in all.
      - noise prints each event's share beside the budget
+   * - E1
+     - The opamp term counted one pair device with gamma of 2/3 and nf of
+       1.5. With two devices, gamma near 1.13 and nf of 1.99 the hand
+       analysis gives the bench's 630 uV at tt_1v00_27, and the kT/C,
+       sampler and reference part alone exceeds 250 uV.
+     - high
+     - Not built: noise splits each event into kT/C and opamp parts, with
+       no split by opamp in amplify and in reset, and no attempt on the
+       levers is recorded. The row stays missed (pending noise_in).
+     - noise at every corner prints each event's kT/C and opamp parts, but
+       gives no figure while a probe has not converged
+   * - E2
+     - With the divider the opamp's reset noise enters the island charge at
+       -0.71, with a unity-gain reset at -1.81. On stage 2 with a 3.2 pF
+       reset-only capacitor the capture event rose from 232 to 316 uV.
+     - medium
+     - The divider stays in both stages, at a reset feedback factor of 0.4 in
+       stage 2. The note "Unity-gain reset with a reset-only capacitor at F2"
+       records that trial's settling and loop figures, not its noise.
+     - noise at every corner, which has no figure yet (pending noise_in)
+   * - E3
+     - The kit's PSP cards carry induced gate noise with no roll-off and
+       cap_cmim a noisy 55 mohm resistance, so eight probes never converge.
+       Extracted stage-1 devices count as kT/C, and the capture probe leaves
+       out the 1.2 pF shunts.
+     - high
+     - Not built: noise.sp runs the kit's cards as they are (swign on, MIM
+       resistance noisy), judges each probe instead of the summed figure,
+       books devices by name and leaves out the shunts (pending noise_in,
+       noise_split_stg1).
+     - noise at every corner to 100 GHz; a unit test refuses probes whose
+       last decade adds 2.1 %, and none feeds a summed record
+   * - E4
+     - Extracted, SUMN couples 13.9 fF to VB and 6.5 fF to VDD, against 0.2
+       and 1.1 fF on SUMP. A 20 mV supply step in amplify at ss_0v95_m20
+       moves the residue 0.43 mV, and every bench has an ideal supply.
+     - medium
+     - Not built: layout/babra_mdac1.py still runs VB and VRN along SUMN but
+       VRP and VCMR along SUMP, the input pair is drawn as two separate
+       devices, and settle has no supply-step case.
+     - none; no bench steps the supply
+   * - E5
+     - Settling at ss_0v95_m20 read 48.8 to 49.0 ns, 1 ns inside the row, on
+       a bench without the 40 fF wire load on each stage output that the
+       converter carries (49.01 ns with it).
+     - medium
+     - settle now holds the converter's wire loads and the sequencer's gate
+       netlist. Not built: stage 2's estimates from the drawn stage 1 (E8),
+       and F1 and F2 still recover in 29.7 to 31.3 ns at ss_0v95_m20 (pending
+       f12_recovery).
+     - settle at every corner with stage 1 extracted, 48.76 ns at
+       ss_0v95_m20 (make test on 2ba579f)
+   * - E6
+     - In reset the output sink XM6 has 100 mV of VDS against a saturation
+       voltage of 150 to 253 mV, and the reset loop gain falls to 42 to
+       58 dB. At ff_1v10_85 the input pair is 11 to 15 mV inside triode.
+     - medium
+     - XM6 in reset stands as an exception with its figures (note "Output
+       sink of the opamp in reset"). Not built: the input pair at ff_1v10_85
+       is neither resized nor stated as an exception.
+     - stab prints the least margin at rest in amplify, reset and capture,
+       and sat_margin_mv, at every corner
+   * - E7
+     - The sampler-offset row reads X1 in stage-2 forced frames, which
+       carries stage 2's reset level. 5 mV at a stage-2 opamp input moved X1
+       by 15.5 mV but the stage-1 residue by 0.9 mV, so 97 % cancels.
+     - medium
+     - Not built: radix still takes smp_offset_mv as the mean X1 of the
+       stage-2 forced frames, not X2/ra1, so the row reads stage 2's reset
+       level (pending sampler_offset).
+     - radix smp_offset_mv, project row sampler_offset over 10 samples
+   * - E8
+     - Stage 2 assumes 15 fF on its summing node and 30 fF on its output,
+       where the drawn stage 1 shows about 100 fF on the summing node and
+       88 fF from OUTP to VSS, so radix and adc are optimistic.
+     - medium
+     - Not built: babra_mdac2 still carries 15 fF on each summing node and
+       30 fF on each output. Only its 75 fF top-plate estimate follows the
+       drawn stage 1. No pending row holds it.
+     - none yet; radix, settle and adc take stage 2 from its schematic
+   * - E9
+     - The adc run took 4777 s at tt_1v00_27 and 5401 s at ss_0v95_m20, and
+       CI about 100 of its 120 minutes. The sequencer's 1042 transistors were
+       about 60 % of the cost.
+     - medium
+     - Not built: no seqtime bench exists, and adc runs the sequencer's gate
+       netlist for ten frames instead of its RTL through d_cosim. The run
+       took 3134 to 3548 s at reltol 5e-5 (pending adc_runtime).
+     - adc logs its analysis time at every corner; make test took 71 minutes
+       on 8 cores on 2ba579f
+   * - E10
+     - At ff_1v10_85 the adc deck stopped at 5.635 us, 4.9 ns after PH1 rose,
+       with every PSP instance NaN, while FBIT fell through 1 kohm. A capture
+       deck with the forcing held stopped the same way at ss_0v95_m20.
+     - high
+     - At reltol 5e-5 the deck runs through at all three corners. Not built:
+       FEN, FSTG and FBIT still ramp over 10 ns through 1 kohm, and the
+       instance that first returns NaN is not found (note "Whole-converter
+       run stopping at the slow corner").
+     - adc at every corner, err_lsb 0.151, 0.182 and 0.153 (make test on
+       2ba579f)
+   * - E11
+     - In the gate netlist at tt the controls switch 1.3 to 2 ns into the
+       gap, and T1G, T2G and CINC carry pulses of 0.8 to 1.2 ns. With a 2 ns
+       drop of A1RST they move X1 by about 0.3 mV.
+     - medium
+     - Not built: T1G, T2G, CINC, A1RST and the reference controls are still
+       decoded from count windows and the phases. A2RST alone follows PH1
+       through kit cells. No seqtime bench exists.
+     - none; the sequencer testbench runs the RTL and the gate netlist
+       without delays
+   * - Q1
+     - T1H, T1L, T2H and T2L are the phase and-ed with the comparator's
+       latch, which still holds the previous bit as the phase starts, so at
+       ss_0v95_m20 about half the words close the wrong reference switch
+       first.
+     - medium
+     - Not built: the four controls are still the phase and-ed with the
+       decision, with no wait for a valid comparator output, and no seqtime
+       bench prints the comparator-to-switch delay.
+     - none; no bench times the reference switches against the comparators
+   * - Q2
+     - One delay per phase in a co-simulation moves A1RST, T1G and CAPA
+       together at the end of h1, which brings back the sampling race that
+       was mended, and benches share no results to take delays from.
+     - high
+     - Not built: no co-simulation, delay table or seqtime bench, so adc
+       keeps the gate netlist's own delays. Local break-before-make gates
+       keep TG in both MDACs, and CAP in stage 2, open until RST has fallen.
+     - none; the sequencer testbench checks the windows, not their delays
+   * - Q3
+     - Without the 1.2 pF capture shunts the capture loop runs at a feedback
+       factor near 0.9 until the clamp bypass closes, and rang at 120 MHz
+       (-50.5 dB). A capacitor switched at F2 leaves its plate floating near
+       -0.45 V.
+     - high
+     - The shunts stay at 1.2 pF and no capacitor is switched at F2, so no
+       plate floats. Not built: a stab capture case with SP and SN on the
+       clamp's current source. stab drives them through 100 ohm.
+     - thd at every corner, -83.8, -79.8 and -76.2 dB (make test on
+       2ba579f); stab's stage-2 capture loops
+   * - Q4
+     - The noise levers add in power, so all of them give 471 uV at
+       ff_1v10_85 only with 0.17 mW where 0.12 mW is left. Without that, ff
+       reads 487 to 508 uV and SNDR 54.85 to 55.2 dB.
+     - medium
+     - Not built: no lever is taken, no measured power breakdown or noise
+       split by opamp exists, and sndr_cal has no bench (pending sndr_cal).
+       power_mw holds the sequencer, because adc still runs its gate netlist.
+     - adc power_mw, 1.82 mW at tt_1v00_27 (make test on 2ba579f); noise
+       without a figure (pending noise_in)
+   * - Q5
+     - The plan's own factors give 1452 s at tt and 1641 s at ss, over 20
+       minutes, from base times taken three runs at once. The CM2 fault,
+       aimed at the whole model bench, costs three more model runs.
+     - low
+     - adc_runtime stays pending until the run takes 20 minutes alone. Not
+       built: the short model bench that fits the stage gains, and the CM2
+       fault itself (pending fault_cm2_units).
+     - adc logs its analysis time; no fault rerun yet
    * - S1
      - At ff_1v10_85 the comparator offset spans -10.1 to +8.6 mV (3 sigma).
      - high
