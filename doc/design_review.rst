@@ -129,11 +129,12 @@ sequencer testbench read against the datasheet.
      - Sampler offset at zero input can push a stage-2 forced residue out of
        range at ra = 1.90.
      - medium
-     - The zero-input offset at X1 is held to 5 mV at 3 sigma (the window of
-       P2). The radix bench now runs the real sampler and prints it from the
-       stage-2 forced frames.
-     - radix smp_offset_mv, project row sampler_offset over 10 samples at
-       every corner
+     - The zero-input offset at X1 must stay within 5 mV at 3 sigma (the
+       window of P2). The radix bench runs the real sampler and prints it
+       from the stage-2 forced frames. The row is missed (-6.93 to +7.01 mV
+       at tt_1v00_27).
+     - radix smp_offset_mv, project row sampler_offset over 10 samples
+       (pending sampler_offset)
    * - C3
      - The first word after reset could come from an unsettled sampler.
      - medium
@@ -167,8 +168,8 @@ sequencer testbench read against the datasheet.
      - Sinks ratioed to the tail from the same reference, saturated with
        50 mV of margin at the slow corner, and a decoupled replica bias for
        the cascode gate.
-     - radix at every corner with 10 samples, settle at every corner, stab
-       prints the saturation margins at rest and the recovery of F1 and F2
+     - radix at every corner with 10 samples, settle at every corner with
+       the recovery of F1 and F2, stab prints the saturation margins at rest
    * - D2
      - Noise is 922 uV against 250 uV. The reset output of the previous stage
        is the bottom-plate level of the stage that amplifies, and the reset
@@ -288,8 +289,8 @@ sequencer testbench read against the datasheet.
      - medium
      - The cascodes may cut off while slewing, but F1 and F2 recover within
        15 ns and the loop does not ring afterwards.
-     - stab prints the recovery of F1 and F2 after the largest step; settle
-       at every corner
+     - settle prints the recovery of F1 and F2 after the largest step at
+       every corner (pending f12_recovery)
    * - P5
      - The noise table's opamp terms were below their own formula.
      - medium
