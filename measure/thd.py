@@ -46,16 +46,9 @@ def last_frames(edges, count):
     return chosen
 
 
-def figures(path):
-    record = wave.read(path)
-    needed = ["time", "v(x0p)", "v(x0n)", "v(a2p)", "v(a2n)", "v(cinc)", "v(capa)"]
-    if missing := [name for name in needed if name not in record]:
-        raise wave.WaveError(f"{path}: no vector {', '.join(missing)}")
+def instants(record):
+    """Capture and end of h1 of each of the last FRAMES frames."""
     times = record["time"]
-    sampler = record["v(x0p)"] - record["v(x0n)"]
-    sampler_common = (record["v(x0p)"] + record["v(x0n)"]) / 2
-    held = record["v(a2p)"] - record["v(a2n)"]
-    held_common = (record["v(a2p)"] + record["v(a2n)"]) / 2
 
     # Captures and ends of h1
     # CINC also dips in the gap before h0, so each capture is the last fall at least MIN_HOLD before its end of h1
@@ -68,6 +61,28 @@ def figures(path):
     delays = ends - captures
     if delays.max() > MAX_HOLD:
         raise wave.WaveError("the end of h1 does not follow each capture by one half cycle")
+    return captures, ends
+
+
+def held_samples(record):
+    """X1 at the end of each h1, differential."""
+    held = record["v(a2p)"] - record["v(a2n)"]
+    _, ends = instants(record)
+    return numpy.array([wave.at(record["time"], held, instant) for instant in ends])
+
+
+def figures(path):
+    record = wave.read(path)
+    needed = ["time", "v(x0p)", "v(x0n)", "v(a2p)", "v(a2n)", "v(cinc)", "v(capa)"]
+    if missing := [name for name in needed if name not in record]:
+        raise wave.WaveError(f"{path}: no vector {', '.join(missing)}")
+    times = record["time"]
+    sampler = record["v(x0p)"] - record["v(x0n)"]
+    sampler_common = (record["v(x0p)"] + record["v(x0n)"]) / 2
+    held = record["v(a2p)"] - record["v(a2n)"]
+    held_common = (record["v(a2p)"] + record["v(a2n)"]) / 2
+
+    captures, ends = instants(record)
 
     def samples(values, instants):
         return numpy.array([wave.at(times, values, instant) for instant in instants])
