@@ -88,6 +88,13 @@ layout: build/layout/babra_mdac1.gds
 	  || { grep "Violated rules" build/layout/drc.log >&2; exit 1; }
 	signoff extract signoff/babra_mdac1.toml babra_mdac1
 
+# CALIBRATION ON THE MODEL
+# make cal PLUSARGS="+ra1=1.76 +ra2=1.88 +vin=0.003" sets the model and the held input
+PLUSARGS ?=
+
+cal:
+	$(PYTHON) benches/icarus_bench.py calrun $(PLUSARGS)
+
 # MODEL AGAINST THE CORNER'S BLOCK RUNS
 # model-check runs the model bench at one corner. sndr converts a 65536-point sine with the parameters of
 # the last model-check at that corner, running it first if there is none, and records the figures or the
@@ -107,10 +114,6 @@ sndr:
 	  echo "* parameters from $(MODEL_LOG)"; \
 	  cat build/sndr/$(CORNER)/sndr.log; echo "exit_status = $$status"; } > doc/sndr/$(CORNER).txt; \
 	cat doc/sndr/$(CORNER).txt; exit $$status
-
-# NOT BUILT YET
-cal:
-	@echo "make $@: not built yet; it stands in signoff/pending" >&2; exit 2
 
 clean:
 	rm -rf build

@@ -21,9 +21,12 @@ module babra_cal (
   localparam logic [17:0] RADIX_HIGH  = 18'd127795;       // 1.95
   localparam logic [17:0] RADIX_LOW   = 18'd111411;       // 1.70
   localparam logic [26:0] FULL_GAIN   = 27'd86563855;     // 1.82^12
+  localparam logic signed [19:0] RADIX_FLOOR   = 20'sd106496;  // 1.625
+  localparam logic signed [19:0] RADIX_CEILING = 20'sd131072;  // 2.0
   localparam logic [27:0] UNIT        = 28'd65536;
   localparam logic signed [31:0] WIDENING = 32'sd1048576; // 16 codes
   localparam logic [9:0]  UPDATES     = 10'd512;          // 256 a stage
+  localparam logic [9:0]  WINDOW_FROM = 10'd8;            // 4 a stage
 
   // WORD CAPTURE
   // RDY passes two synchronising flip-flops and RAW is taken one cycle later,
@@ -120,19 +123,22 @@ module babra_cal (
     end
 
   // SHARED MULTIPLIER
-  // The 28-bit operand goes in as two 14-bit halves on successive cycles and
-  // the partial products are added on a third, so no path holds more than
-  // one 18 x 18 multiply or one wide add.
-  typedef enum logic [3:0] {WEIGHT, DIVIDE, SCALE, IDLE, CONVERT, WAIT_PAIR, ERROR, BOUND, LIMITS, CHECK} step_t;
+  // The 28-bit operand goes in as two 14-bit halves on successive cycles,
+  // each half and the radix from registers, and the partial products are
+  // added on a fourth cycle, so no path holds more than one 18 x 18 multiply
+  // or one wide add.
+  typedef enum logic [3:0] {WEIGHT, DIVIDE, SCALE, IDLE, CONVERT, WAIT_PAIR, ERROR, BOUND, LIMITS, MARGIN, CHECK} step_t;
 
   step_t       step;
   logic [4:0]  index;
   logic [1:0]  phase;
   logic [27:0] multiplicand;
   logic [17:0] multiplier;
+  logic [13:0] operand_half;
+  logic [17:0] operand_radix;
+  logic        multiplying;
   logic [31:0] upper_part, lower_part;
-  logic [35:0] product;
-  logic [45:0] full_product;
+  logic [31:0] product;
   logic [28:0] result;
 
   logic [27:0] weight [1:13];            // bit k is worth W(k)
@@ -158,13 +164,16 @@ module babra_cal (
     endcase
   end
 
-  assign product      = {4'd0, phase[0] ? multiplicand[13:0] : multiplicand[27:14]} * multiplier;
-  assign full_product = {upper_part, 14'd0} + {14'd0, lower_part};
-  assign result       = full_product[44:16];
+  assign multiplying  = step == WEIGHT || step == SCALE || step == BOUND;
+  assign product      = operand_half * operand_radix;
+  assign result       = 29'(({upper_part, 14'd0} + {14'd0, lower_part}) >> 16);
 
   // FORCED PAIR CHECKS
   logic        flat_one, flat_zero;
   logic        bit_one, bit_zero;
+  logic [3:0]  position;                 // bit k of a word is word[13 - k]
+
+  assign position = 4'(5'd13 - index);
 
   always_comb begin
     if (pair_stage) begin
@@ -174,8 +183,8 @@ module babra_cal (
       flat_one  = pair_one[11:0] == '0 || pair_one[11:0] == '1;
       flat_zero = pair_zero[11:0] == '0 || pair_zero[11:0] == '1;
     end
-    bit_one  = pair_one[5'd13 - index];
-    bit_zero = pair_zero[5'd13 - index];
+    bit_one  = pair_one[position];
+    bit_zero = pair_zero[position];
   end
 
   // ARITHMETIC SEQUENCE
@@ -184,7 +193,8 @@ module babra_cal (
   logic [9:0]         updates;
   logic [17:0]        saved1, saved2;
   logic signed [31:0] sum, limit_low, limit_high;
-  logic signed [17:0] step_size;
+  logic signed [17:0] rounded;
+  logic signed [19:0] next_radix;
   logic [28:0]        bound_high, bound_low;
   logic [27:0]        remainder;
   logic [28:0]        trial;
@@ -200,6 +210,8 @@ module babra_cal (
       step          <= WEIGHT;
       index         <= 5'd12;
       phase         <= '0;
+      operand_half  <= '0;
+      operand_radix <= '0;
       upper_part    <= '0;
       lower_part    <= '0;
       ra1           <= RADIX_START;
@@ -212,7 +224,8 @@ module babra_cal (
       sum           <= '0;
       limit_low     <= '0;
       limit_high    <= '0;
-      step_size     <= '0;
+      rounded       <= '0;
+      next_radix    <= '0;
       bound_high    <= '0;
       bound_low     <= '0;
       converting    <= '0;
@@ -241,14 +254,26 @@ module babra_cal (
       if (start && !start_last && !calibrating && !finishing)
         start_request <= 1'b1;
 
+      if (multiplying) begin
+        phase <= phase + 2'd1;
+        case (phase)
+          2'd0: begin
+            operand_half  <= multiplicand[27:14];
+            operand_radix <= multiplier;
+          end
+          2'd1: begin
+            upper_part   <= product;
+            operand_half <= multiplicand[13:0];
+          end
+          2'd2: lower_part <= product;
+          default: ;
+        endcase
+      end
+
       case (step)
         // W(k) = W(k+1) r(k+1), from k = 12 down to 1
         WEIGHT: begin
-          phase <= phase + 2'd1;
-          if (phase == 2'd0) upper_part <= product[31:0];
-          if (phase == 2'd1) lower_part <= product[31:0];
-          if (phase == 2'd2) begin
-            phase <= '0;
+          if (phase == 2'd3) begin
             weight[index] <= result[27:0];
             index <= index - 5'd1;
             if (index == 5'd1) begin
@@ -283,11 +308,7 @@ module babra_cal (
         end
 
         SCALE: begin
-          phase <= phase + 2'd1;
-          if (phase == 2'd0) upper_part <= product[31:0];
-          if (phase == 2'd1) lower_part <= product[31:0];
-          if (phase == 2'd2) begin
-            phase <= '0;
+          if (phase == 2'd3) begin
             scaled[index] <= result[26:0];
             index <= index + 5'd1;
             if (index == 5'd13) begin
@@ -324,13 +345,13 @@ module babra_cal (
 
         // code = sum of (2 bk - 1) times the scaled weight
         CONVERT: begin
-          if (converting[5'd13 - index])
+          if (converting[position])
             sum <= sum + term;
           else
             sum <= sum - term;
           index <= index + 5'd1;
           if (index == 5'd13) begin
-            code       <= converting[0] ? (sum + term) : (sum - term);
+            code       <= 30'(converting[0] ? sum + term : sum - term);
             code_valid <= 1'b1;
             step       <= IDLE;
           end
@@ -359,11 +380,7 @@ module babra_cal (
 
         // 1.95 W(k+1) and 1.70 W(k+1)
         BOUND: begin
-          phase <= phase + 2'd1;
-          if (phase == 2'd0) upper_part <= product[31:0];
-          if (phase == 2'd1) lower_part <= product[31:0];
-          if (phase == 2'd2) begin
-            phase <= '0;
+          if (phase == 2'd3) begin
             if (index[0]) begin
               bound_low <= result;
               step      <= LIMITS;
@@ -376,15 +393,28 @@ module babra_cal (
 
         // window 2 W(k+1) [ra - 1.95, ra - 1.70] widened, and the rounded step
         LIMITS: begin
-          limit_low  <= {3'd0, weight[first], 1'b0} - {2'd0, bound_high, 1'b0} - WIDENING;
-          limit_high <= {3'd0, weight[first], 1'b0} - {2'd0, bound_low, 1'b0} + WIDENING;
-          step_size  <= 18'((sum + 32'sd8192) >>> 14);
+          limit_low  <= {3'd0, weight[first], 1'b0} - {2'd0, bound_high, 1'b0};
+          limit_high <= {3'd0, weight[first], 1'b0} - {2'd0, bound_low, 1'b0};
+          rounded    <= 18'((sum + 32'sd8192) >>> 14);
+          step       <= MARGIN;
+        end
+
+        MARGIN: begin
+          limit_low  <= limit_low - WIDENING;
+          limit_high <= limit_high + WIDENING;
+          next_radix <= $signed({2'b00, pair_stage ? ra2 : ra1}) - 20'(rounded);
           step       <= CHECK;
         end
 
+        // The window holds the error only to first order in the radix error.
+        // From 1.82 at true radices of 1.90 the first stage-1 error lies up to
+        // 1.3 codes outside it, so the first four pairs of each stage face the
+        // other tests alone. A radix outside 1.625 to 2 is refused at every
+        // pair, because the weights and the scale would overflow.
         CHECK: begin
           release_pair <= 1'b1;
-          if (sum < limit_low || sum > limit_high || flat_one || flat_zero) begin
+          if ((updates >= WINDOW_FROM && (sum < limit_low || sum > limit_high)) || flat_one || flat_zero
+              || next_radix < RADIX_FLOOR || next_radix >= RADIX_CEILING) begin
             reject      <= 1'b1;
             ra1         <= saved1;
             ra2         <= saved2;
@@ -393,9 +423,9 @@ module babra_cal (
             end_cal     <= 1'b1;
           end else begin
             if (pair_stage)
-              ra2 <= ra2 - step_size;
+              ra2 <= next_radix[17:0];
             else
-              ra1 <= ra1 - step_size;
+              ra1 <= next_radix[17:0];
             updates <= updates + 10'd1;
             if (updates == UPDATES - 10'd1) begin
               calibrating <= 1'b0;
