@@ -34,8 +34,7 @@ BLOCKS = {
 }
 PARTS = {"all": ("converter", "noise", "thd", "radix", "settle"), "gain2": ("radix",)}
 
-# The extracted stage 1 keeps no opamp-internal nets, so the settle deck's fold probes are left out.
-FOLD_PROBES = re.compile(r"\s+(xs1\.xa[pn]\.f[12]|fold_[pn][12])\b")
+
 
 # A line of this form in an ngspice log voids the run.
 FAILED = re.compile(r"^(error|fatal)|timestep too small|simulation\(s\) aborted|singular matrix", re.IGNORECASE)
@@ -65,6 +64,21 @@ def defined(text):
     return {line.split()[1].lower() for line in text.splitlines() if line.lower().startswith(".subckt")}
 
 
+def extracted_names(body, cells):
+    """Rename the deck's inner nets of a drawn stage 1 as its extraction names them.
+
+    The extraction flattens the MDAC, so a net x.xap.nb of the schematic is x.xap_nb there."""
+    match = re.search(r"^\.subckt babra_mdac1\b.*?^\.ends", cells, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not match or re.search(r"^x\S*\s.*\bbabra_ota\s*$", match.group(0), re.MULTILINE | re.IGNORECASE):
+        return body
+    instances = {words[0].lower() for words in (line.split() for line in body)
+                 if len(words) > 1 and words[0][0] in "xX" and words[-1].lower() == "babra_mdac1"}
+    if not instances:
+        return body
+    pattern = re.compile(rf"\b({'|'.join(sorted(instances))})\.(x\w+)\.(\w+)", re.IGNORECASE)
+    return [pattern.sub(r"\1.\2_\3", line) for line in body]
+
+
 def prepare(name, folder, header, netlist):
     """Write folder/run.sp: the deck's title, the corner's header and cells, then the deck's own body."""
     deck, _ = BLOCKS[name]
@@ -91,13 +105,10 @@ def prepare(name, folder, header, netlist):
         # the corner's header sets the supply, the temperature and the models
         if re.match(r"\.param\s+vdd\s*=", lowered) or lowered.startswith((".lib", ".temp")):
             continue
-        if name == "settle":
-            if lowered.startswith("let fold_"):
-                continue
-            line = FOLD_PROBES.sub("", line)
         body.append(line)
 
     cells = open(netlist).read()
+    body = extracted_names(body, cells)
     used = {words[-1].lower() for words in (line.split() for line in body + cells.splitlines())
             if words and words[0][0] in "xX" and words[-1].lower().startswith("sg13g2_")}
     missing = used - defined(cells)

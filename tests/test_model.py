@@ -151,6 +151,56 @@ class Noise(unittest.TestCase):
         self.assertAlmostEqual(n1, 3e-4)
 
 
+class Decks(unittest.TestCase):
+    def prepared(self, name, drawn=False):
+        folder = tempfile.mkdtemp()
+        header = os.path.join(folder, "header.spice")
+        netlist = os.path.join(folder, "cells.spice")
+        with open(header, "w") as stream:
+            stream.write("* corner\n.param vdd=0.95\n")
+        with open(netlist, "w") as stream:
+            stream.write(".subckt sg13g2_inv_1 Y A VDD VSS\n.ends sg13g2_inv_1\n")
+            stream.write(".subckt babra_mdac1 INP INN OUTP OUTN VRP VRN VCMR RST TG TH TL TZ VB VDD VSS\n")
+            if drawn:
+                stream.write("X0 OUTP xap_ng VSS VSS sg13_lv_nmos w=1u l=1u\n")
+            else:
+                stream.write("XAP INP SUMP OUTP VB VDD VSS babra_ota\n")
+            stream.write(".ends babra_mdac1\n")
+        bench.prepare(name, os.path.join(folder, name), header, netlist)
+        with open(os.path.join(folder, name, "run.sp")) as stream:
+            deck = stream.read().splitlines()
+        with open(os.path.join(folder, name, "kitcells.spice")) as stream:
+            cells = stream.read()
+        return folder, deck, cells
+
+    def test_radix_deck(self):
+        folder, deck, cells = self.prepared("radix")
+        self.assertTrue(deck[0].startswith("* BABRA stage radices"))
+        self.assertEqual(deck[1], f".include {os.path.join(folder, 'header.spice')}")
+        self.assertFalse([line for line in deck if "../spice/" in line])
+        self.assertIn(f".include {os.path.join(folder, 'radix', 'radix_controls.spice')}", deck)
+        self.assertTrue(os.path.exists(os.path.join(folder, "radix", "radix_controls.spice")))
+        self.assertIn(".subckt sg13g2_buf_2", cells)
+        self.assertNotIn(".subckt sg13g2_inv_1", cells)
+
+    def test_settle_deck_keeps_its_supply_from_the_header(self):
+        _, deck, _ = self.prepared("settle")
+        self.assertFalse([line for line in deck if line.startswith(".param vdd")])
+        self.assertIn("let fold_p1 = v(xs1.xap.f1)", deck)
+
+    def test_inner_nets_of_the_drawn_stage1(self):
+        _, deck, _ = self.prepared("settle", drawn=True)
+        self.assertIn("let fold_p1 = v(xs1.xap_f1)", deck)
+        _, deck, _ = self.prepared("noise", drawn=True)
+        lines = [line for line in deck if line.startswith(".nodeset v(xstg1.xap_nb)")]
+        self.assertEqual(len(lines), 1)
+        self.assertIn("v(xstg2.xap.nb)", lines[0])
+
+    def test_converter_deck_includes_the_top_level(self):
+        _, deck, _ = self.prepared("converter")
+        self.assertIn(f".include {os.path.join(ROOT, 'spice', 'babra_adc.spice')}", deck)
+
+
 class BenchFiles(unittest.TestCase):
     def test_failed_log(self):
         folder = tempfile.mkdtemp()
