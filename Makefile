@@ -96,16 +96,16 @@ cal:
 	$(PYTHON) benches/icarus_bench.py calrun $(PLUSARGS)
 
 # MODEL AGAINST THE CORNER'S BLOCK RUNS
-# model-check runs the model bench at one corner. sndr converts a 65536-point sine with the parameters of
-# the last model-check at that corner, running it first if there is none, and records the figures or the
-# failure in doc/sndr/CORNER.txt.
+# sndr converts a 65536-point sine with the parameters of the last model-check at that corner, and records
+# the figures or the failure in doc/sndr/CORNER.txt. signoff sim empties the bench's folder at every run, so
+# a model-check at another corner removes them and sndr runs model-check again; a missed row does not stop it.
 MODEL_LOG := build/signoff/babra.sim.model/spec/model/$(CORNER)/command.log
 
 model-check:
 	signoff sim $(CONFIG) model --corner $(CORNER)
 
 sndr:
-	test -f $(MODEL_LOG) || $(MAKE) model-check CORNER=$(CORNER)
+	test -f $(MODEL_LOG) || $(MAKE) model-check CORNER=$(CORNER) || test -f $(MODEL_LOG)
 	mkdir -p build/sndr/$(CORNER) doc/sndr
 	status=0; \
 	$(PYTHON) benches/model_bench.py --parameters $(MODEL_LOG) --folder build/sndr/$(CORNER) \
