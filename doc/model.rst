@@ -98,7 +98,11 @@ seed, 1 without mismatch.
 ``make sndr CORNER=...`` runs the same conversion on 65536 codes at 3277
 cycles (50.003 kHz) with the parameters of the last model-check at that
 corner, adds a code-density DNL and INL on a 10-bit grid of the sine's own
-range, and records the figures or the failure in doc/sndr/CORNER.txt.
+range, and records the figures or the failure in doc/sndr/CORNER.txt. The
+circuit noise blurs the histogram near the sine's peaks, so 1 % of the bins
+at each end are left out and the INL is taken from its best-fit line.
+``MODEL_LOG=...`` points it at a saved model-check log, because every
+``signoff sim`` of the model bench empties the bench's folder.
 
 ``modelgain`` runs the radix deck alone and prints gain2, the stage-2 gain
 that the model takes. The planted fault tests/faults/cm2_units.patch gives

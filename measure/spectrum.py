@@ -38,12 +38,13 @@ def coherent(codes, cycles):
     }
 
 
-def code_density(codes, step):
+def code_density(codes, step, trim=0.01):
     """DNL and INL in units of step from a sine's histogram on a grid of that step.
 
     The transition levels come from the cumulative histogram as -cos(pi share), which needs neither the
-    sine's amplitude nor its offset. The two end bins take the peaks and are left out, and the widths are
-    scaled to their own mean, so gain and offset drop out."""
+    sine's amplitude nor its offset. Noise blurs the histogram near the peaks, so a share trim of the bins
+    at each end is left out. The widths are scaled to their own mean and the INL is taken from its
+    best-fit line, so gain and offset drop out."""
     codes = numpy.asarray(codes, float)
     if len(codes) < 1000:
         raise SpectrumError(f"{len(codes)} codes are too few for a code-density test")
@@ -58,8 +59,11 @@ def code_density(codes, step):
     counts = numpy.bincount(bins - low, minlength=high - low + 1).astype(float)
     transitions = -numpy.cos(math.pi * numpy.cumsum(counts)[:-1] / len(codes))
     widths = numpy.diff(transitions)
+    cut = max(1, int(round(trim * len(widths))))
+    widths = widths[cut:-cut]
     dnl = widths / widths.mean() - 1
     inl = numpy.concatenate(([0.0], numpy.cumsum(dnl)))
-    inl -= numpy.linspace(inl[0], inl[-1], len(inl))
+    index = numpy.arange(len(inl))
+    inl -= numpy.polyval(numpy.polyfit(index, inl, 1), index)
     return {"dnl_max": float(numpy.abs(dnl).max()), "inl_max": float(numpy.abs(inl).max()),
             "dnl": dnl, "inl": inl, "bins": len(dnl)}
