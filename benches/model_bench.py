@@ -40,7 +40,7 @@ PARTS = {"all": ("converter", "noise", "thd", "radix", "settle"), "gain2": ("rad
 FAILED = re.compile(r"^(error|fatal)|timestep too small|simulation\(s\) aborted|singular matrix", re.IGNORECASE)
 
 MODEL_SOURCES = ["rtl/babra_seq.sv", "rtl/babra_adc_model.sv", "rtl/babra_cal.sv", "benches/model_tb.sv"]
-TONE = {"points": 4096, "cycles": 205}       # 50.05 kHz at 1 MS/s
+TONE = {"points": 16384, "cycles": 819}     # 49.99 kHz at 1 MS/s
 
 
 class BenchError(Exception):

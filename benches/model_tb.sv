@@ -10,8 +10,8 @@ module babra_model_tb;
   // SETTINGS
   string  mode = "sine";                     // gain: two stage-2 forced frames; sine: calibrate, then convert
   string  path = "codes.txt";
-  int     points = 4096;
-  int     cycles = 205;
+  int     points = 16384;
+  int     cycles = 819;
   int     skip = 4;                          // codes dropped after calibration
   real    amplitude = 0.399;                 // V differential, peak
   real    level = 0.02;                      // V, input of the gain frames

@@ -89,9 +89,11 @@ converter's transient is noiseless. ra1_agree_pct is
 outputs inside the model (out2 at the end of h1, out1 after it).
 
 For the spectrum, the engine calibrates the model at zero input (start is
-held until done), four codes are dropped, and 4096 codes of a 0.399 V peak
-differential sine at 205/4096 MHz (50.05 kHz) are recorded. The record is
-coherent, so no window is used. SNDR counts every bin but DC and the tone,
+held until done), four codes are dropped, and 16384 codes of a 0.399 V peak
+differential sine at 819/16384 MHz (49.99 kHz) are recorded. The record is
+coherent, so no window is used. With 4096 codes the noise in a single bin
+moved the third harmonic by about 2 dB at ff_1v10_85 (SFDR 71.5 dB against
+73.8 dB with 16384 codes). SNDR counts every bin but DC and the tone,
 and SFDR takes the largest of them. The noise seed is the corner's sample
 seed, 1 without mismatch.
 
