@@ -110,3 +110,97 @@ at each end are left out and the INL is taken from its best-fit line.
 that the model takes. The planted fault tests/faults/cm2_units.patch gives
 stage 2 twelve CM2 units, and the project row model_gain_stg2 (1.75 to 1.90)
 catches it.
+
+Results
+-------
+
+The model bench ran at each corner through ``signoff sim`` with its five
+ngspice runs three at once (MODEL_JOBS=3 at tt_1v00_27 and ss_0v95_m20, 2 at
+ff_1v10_85). The ss_0v95_m20 and ff_1v10_85 runs recorded 4096 codes, so
+their 16384-code figures below come from the model step alone
+(``--parameters``) with the parameters that those runs printed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_1v00_27
+     - ss_0v95_m20
+     - ff_1v10_85
+   * - Converter stage-1 gain, ra1_conv
+     - 1.80813
+     - 1.80946
+     - 1.80414
+   * - Model stage-1 gain, ra1_model
+     - 1.80792
+     - 1.80923
+     - 1.80455
+   * - ra1_agree_pct (0.3 at most)
+     - 0.0113
+     - 0.0130
+     - 0.0225
+   * - Noise deck, uV (not converged, to 100 GHz)
+     - 632.0
+     - 559.5
+     - 728.0
+   * - sndr_db, 16384 codes (55 at least)
+     - 52.90
+     - 53.95
+     - 51.67
+   * - sfdr_db, 16384 codes (72, stretch)
+     - 77.46
+     - 79.61
+     - 73.82
+   * - sndr_db and sfdr_db, 65536 codes (make sndr)
+     - 52.92, 80.96
+     - 53.96, 83.47
+     - 51.69, 76.37
+   * - DNL and INL, 10-bit LSB (make sndr)
+     - 0.76, 0.54
+     - 0.65, 0.50
+     - 0.61, 0.56
+   * - gain2 (project row, 1.75 to 1.90)
+     - 1.8162
+     - 1.8169
+     - 1.8138
+
+The SNDR row is missed at every corner, because the model carries the noise
+deck's estimate, which alone keeps a full-scale sine below 55 dB. CPU time of
+the ngspice runs, in seconds:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - tt_1v00_27
+     - ss_0v95_m20
+     - ff_1v10_85
+   * - converter
+     - 530.9
+     - 617.0
+     - 521.2
+   * - noise
+     - 332.5
+     - 505.6
+     - 90.0
+   * - thd
+     - 259.8
+     - 300.0
+     - 233.4
+   * - radix
+     - 169.8
+     - 183.8
+     - 194.3
+   * - settle
+     - 215.4
+     - 255.2
+     - 228.0
+   * - Total
+     - 1508.4
+     - 1861.6
+     - 1266.9
+
+The model step in Icarus took 32.8 s at tt_1v00_27 with 16384 codes, and
+make sndr took about 110 s a corner. modelgain took 197 s at tt_1v00_27
+(gain2 1.8162), and 199 s with the CM2 fault applied to a copy (gain2 2.1025,
+so model_gain_stg2 is missed).
