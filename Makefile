@@ -5,7 +5,7 @@ PYTHON  ?= python3
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 BENCHES := startup stab settle radix thd noise cmpos adc
 
-.PHONY: all seq seq-update controls seq-test unit test sim layout cal model-check sndr clean
+.PHONY: all seq seq-update controls seq-test unit test sim layout cal calflow model-check sndr clean
 
 all: seq controls
 
@@ -94,6 +94,15 @@ PLUSARGS ?=
 
 cal:
 	$(PYTHON) benches/icarus_bench.py calrun $(PLUSARGS)
+
+# ENGINE THROUGH THE STOCK OPENROAD FLOW
+CALFLOW_GDS := build/calflow/results/ihp-sg13g2/babra_cal/base/6_final.gds
+
+calflow:
+	syn/calflow.sh
+
+doc/calflow.png: $(CALFLOW_GDS) syn/calflow_image.py
+	$(PYTHON_EXE) syn/calflow_image.py $< $@
 
 # NOT BUILT YET
 model-check sndr:

@@ -1,0 +1,7 @@
+# Port delays are taken against the built tree, so the constraints are read again before repair.
+set ::clock_tree_built 1
+source $::env(CALFLOW_SYN)/babra_cal.sdc
+estimate_parasitics -placement
+repair_timing_helper
+detailed_placement
+check_placement -verbose
