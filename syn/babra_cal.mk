@@ -14,7 +14,7 @@ export HOLD_SLACK_MARGIN = 0.1
 
 # FLOORPLAN AND PLACEMENT
 export CORE_UTILIZATION = 35
-export PLACE_DENSITY    = 0.55
+export PLACE_DENSITY    = 0.42
 export MAKE_TRACKS      = $(CALFLOW_SYN)/calflow_tracks.tcl
 
 # CLOCK TREE
