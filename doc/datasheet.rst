@@ -153,6 +153,6 @@ against the 80 cycles of four frames at 20 MHz. A code follows RDY by at most
 18 clk cycles (0.9 us at 20 MHz).
 
 With the model's reference gain equal to its signal gain, the code reads
-1.82^12 / h = 6604 codes per volt. After calibration the calibration testbench (calbench)
-finds every code within 1.8 codes of 1.82^12 Vin / h for true radices from 1.75
-to 1.90, over-range inputs of +-0.41 V included.
+1.82^12 / h = 6604 codes per volt. After calibration the calibration testbench
+(calbench) finds every code within 1.8 codes of 1.82^12 Vin / h for true
+radices from 1.75 to 1.90, over-range inputs of +-0.41 V included.

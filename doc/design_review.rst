@@ -443,8 +443,9 @@ sequencer testbench read against the datasheet.
        ff_1v10_85 only with 0.17 mW where 0.12 mW is left. Without that, ff
        reads 487 to 508 uV and SNDR 54.85 to 55.2 dB.
      - medium
-     - Not built: no lever is taken, no measured power breakdown or noise
-       split by opamp exists, and sndr_cal has no bench (pending sndr_cal).
+     - Not built: no lever is taken and no measured power breakdown or noise
+       split by opamp exists. The model bench carries the noise bench's
+       estimate, and sndr_cal misses at every corner (pending sndr_cal).
        power_mw holds the sequencer, because adc still runs its gate netlist.
      - adc power_mw, 1.82 mW at tt_1v00_27 (make test on 2ba579f); noise
        without a figure (pending noise_in)
@@ -453,10 +454,11 @@ sequencer testbench read against the datasheet.
        minutes, from base times taken three runs at once. The CM2 fault,
        aimed at the whole model bench, costs three more model runs.
      - low
-     - adc_runtime stays pending until the run takes 20 minutes alone. Not
-       built: the short model bench that fits the stage gains, and the CM2
-       fault itself (pending fault_cm2_units).
-     - adc logs its analysis time; no fault rerun yet
+     - adc_runtime stays pending until the run takes 20 minutes alone. The
+       CM2 fault is aimed at modelgain, which runs the stage-2 block run of
+       the model bench alone, under the project row model_gain_stg2.
+     - adc logs its analysis time; modelgain with the CM2 patch reads a
+       stage-2 gain of 2.10 at tt_1v00_27
    * - S1
      - At ff_1v10_85 the comparator offset spans -10.1 to +8.6 mV (3 sigma).
      - high

@@ -45,7 +45,23 @@ in `signoff/pending` with its reason.
 | Input-referred noise, uV rms (250 at most) | no figure | no figure | no figure | noise, vn_uv | missed (632, 560 and 728 uV to 100 GHz, not converged) |
 | Phase margin, worst loop, deg (60 at least) | 64.6 | 69.8 | 61.5 | stab, pm_deg | met |
 | Bias start-up, % of working point (95 to 105) | | 99.93 (least) | | startup, iref_pct | met at every corner |
-| Calibrated SNDR and SFDR, model radix agreement, calibration engine rows | | | | model, cal benches | not built; the noise estimate alone already misses the SNDR row |
+| Model stage-1 gain against the whole converter, % (0.3 at most) | 0.0113 | 0.0130 | 0.0225 | model, ra1_agree_pct | met |
+| Calibrated SNDR, 50 kHz full-scale sine, dB (55 at least), model | 52.90 | 53.95 | 51.67 | model, sndr_db | missed (the noise estimate alone keeps it below 55 dB) |
+| Calibrated SFDR, dB (72, stretch), model | 77.46 | 79.61 | 73.82 | model, sfdr_db | met (stretch, gates nothing) |
+| Stage-2 gain that the model takes (1.75 to 1.90, project row) | 1.8162 | 1.8169 | 1.8138 | modelgain, gain2 | met |
+| Calibration testbench failures (0) | 0 | | | calbench, failures | met |
+| Engine outputs unknown after reset (0) | 0 | | | calreset, unknown_outputs | met |
+| Engine after the stock OpenROAD flow: route violations (0), worst setup and hold slack at the slow and fast corners with a 5 % derate, ns | 0, +8.31, +0.093 | | | calflow | met |
+
+The calibration engine (rtl/babra_cal.sv) and the real-number model
+(rtl/babra_adc_model.sv) are described in the datasheet's Calibration section
+and in doc/model.rst. The model bench takes every parameter from block runs at
+its corner, and the converter's stage-1 gain from two stage-2 forced frames of
+the whole transistor converter. The calibrated SNDR misses its row at every
+corner, because the model carries the noise bench's estimate (632 uV at
+tt_1v00_27), which alone keeps a full-scale sine below 55 dB. The planted
+update-sign fault of the engine is caught by cal_bench, and twelve CM2 units
+in stage 2 by model_gain_stg2.
 
 Each MDAC now sends two of the 40 units on its input straight to the summing
 node (Cx). They carry the signal but no reference, so they balance the
@@ -99,7 +115,10 @@ stage 1, and prints `signoff/pending`. The other targets are:
 |---|---|
 | `make sim CORNER=ss_0v95_m20` | every bench of the converter at one corner |
 | `make layout` | draws build/layout/babra_mdac1.gds with layout/babra_mdac1.py, runs the kit's KLayout DRC on one thread, then LVS and extraction through `signoff extract` |
-| `make cal`, `make model-check`, `make sndr` | not built yet; they stop with a message |
+| `make cal` | calibrates the model with the engine in Icarus and prints the converged radices; `PLUSARGS="+ra1=1.76 +ra2=1.88 +vin=0.003"` sets the model and its held input |
+| `make model-check CORNER=ff_1v10_85` | the model bench at one corner: block runs, the converter's stage-1 gain, the model calibrated by the engine, SNDR and SFDR |
+| `make sndr CORNER=ff_1v10_85` | a 65536-point model spectrum and a code-density DNL and INL, recorded in doc/sndr/CORNER.txt, failures too |
+| `make calflow` | the engine through the stock OpenROAD flow into build/calflow, with its slack and violations (about 13 minutes on 2 cores) |
 
 The crossed corners (ss at 85 C, ff at -20 C and 0.95 V, sf, fs, and the
 resistor and capacitor corners against the opposite MOS corner) are run by hand
@@ -116,10 +135,10 @@ stands in `signoff/pending`.
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a block, and the top level babra_adc |
-| rtl/, syn/ | the sequencer in SystemVerilog, its Yosys script and the writer of its SPICE netlist |
+| rtl/, syn/ | the sequencer, the calibration engine and the real-number model in SystemVerilog, the sequencer's Yosys script and SPICE writer, the engine's OpenROAD flow |
 | layout/ | the klayout.db script that draws the stage-1 MDAC |
 | benches/ | ngspice decks, one a bench, and the generators of their control waveforms |
 | measure/ | measurement scripts run after the decks |
-| tests/ | tests of the measurements, the sequencer testbench, the planted faults and the crossed corners |
+| tests/ | tests of the measurements, the sequencer and calibration testbenches, the planted faults and the crossed corners |
 | signoff/ | the configurations, the locked limits and the pending list |
-| doc/ | the datasheet, the design review, the crossed corners, the layout picture and notes on design failures |
+| doc/ | the datasheet, the design review, the model bench, the crossed corners, the model spectra, the layout pictures and notes on design failures |
