@@ -46,7 +46,7 @@ def run(name, sources, figure_name, folder, plusargs=()):
     image = os.path.join(folder, f"{name}.vvp")
 
     before = children_cpu()
-    compiled = subprocess.run(["iverilog", "-g2012", "-DFUNCTIONAL", "-o", image] + paths,
+    compiled = subprocess.run(["iverilog", "-g2012", "-DFUNCTIONAL", "-I", os.path.join(ROOT, "tests/cal"), "-o", image] + paths,
                               capture_output=True, text=True)
     with open(os.path.join(folder, f"{name}.warnings"), "w") as log:
         log.write(compiled.stderr)

@@ -2,40 +2,13 @@
 `timescale 1ns/1ps
 module calrun;
 
-  localparam real HALF     = 62.5;
-  localparam real GAP      = 2.0;
-  localparam real CLK_HALF = 10.0;      // 50 MHz
+  localparam real CLK_HALF  = 10.0;     // 50 MHz
+  localparam real CLK_START = 2.3;
   localparam int  MOST_FRAMES = 4000;
 
-  real vinp = 0.5, vinn = 0.5, vrp = 0.2, vrn = 0.0, vcmr = 0.1;
   real vin = 0.0;
-  logic ph1 = 0, ph2 = 0, rstn = 0;
-  logic fen, fstg, fbit;
-  logic [12:0] raw;
-  logic rdy;
-  logic clk = 0, rst_n = 0, start = 0;
-  logic signed [29:0] code;
-  logic code_valid, done, reject;
-  logic [17:0] ra1, ra2;
 
-  babra_adc_model adc (.*);
-  babra_cal cal (.*);
-
-  always begin
-    #(GAP / 2) ph1 = 1;
-    #(HALF - GAP) ph1 = 0;
-    #(GAP) ph2 = 1;
-    #(HALF - GAP) ph2 = 0;
-    #(GAP / 2);
-  end
-
-  initial begin
-    #2.3;
-    forever #(CLK_HALF) clk = !clk;
-  end
-
-  integer frames = 0;
-  always @(posedge rdy) frames++;
+  `include "converter_engine.svh"
 
   initial begin
     // input held during calibration, differential V
