@@ -19,9 +19,9 @@ Cause
 
 The bound is first order in the radix error. The error of a stage-1 pair is
 2 W2 (ra1 estimate - ra1) only while the estimates of the later weights are
-right. With ra2 at 1.90 and its estimate still at 1.82, every later weight
-is low by up to 1.82^6 / 1.90^6 in the same direction, and the difference
-between the two decoded words grows by the missing weight.
+right. With ra2 at 1.90 and its estimate still at 1.82, the later bits of both
+words are decoded with weights that are too low, and the error moves 1.3
+codes past the bound.
 
 Fix
 ---
@@ -31,6 +31,6 @@ estimates are within a few percent. The first four pairs of each stage face
 the other two tests alone: later decisions that never change, and an update
 that would take a radix outside 1.625 to 2.0. Those two catch a rail left on
 the input, +30 mV at ra = 1.82 and +15 mV at ra = 1.90 in calbench, where
-the window itself never triggers. A Python run of the same rule over true
+the window itself never triggers. A run of the same rule in Python, not kept in the project, over true
 radices of 1.75 to 1.90 at 0 and +-5 mV input left at least 36 codes between
 every error from the fifth pair on and the bound.
