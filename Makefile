@@ -115,6 +115,10 @@ sndr:
 	  cat build/sndr/$(CORNER)/sndr.log; echo "exit_status = $$status"; } > doc/sndr/$(CORNER).txt; \
 	cat doc/sndr/$(CORNER).txt; exit $$status
 
+# the spectrum of the last make sndr at the corner, for the datasheet
+doc/sndr/%.png: build/sndr/%/codes.txt measure/plot_spectrum.py
+	$(PYTHON) measure/plot_spectrum.py $< 3277 $* $@
+
 # ENGINE THROUGH THE STOCK OPENROAD FLOW
 CALFLOW_GDS := build/calflow/results/ihp-sg13g2/babra_cal/base/6_final.gds
 

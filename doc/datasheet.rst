@@ -156,3 +156,14 @@ With the model's reference gain equal to its signal gain, the code reads
 1.82^12 / h = 6604 codes per volt. After calibration the calibration testbench
 (calbench) finds every code within 1.8 codes of 1.82^12 Vin / h for true
 radices from 1.75 to 1.90, over-range inputs of +-0.41 V included.
+
+Model spectrum
+--------------
+
+.. image:: sndr/ff_1v10_85.png
+
+The calibrated model at ff_1v10_85, the corner with the lowest SNDR, converts
+a full-scale 50 kHz sine with 51.69 dB SNDR and 76.37 dB SFDR (make sndr on
+65536 codes, with the parameters of the model bench at that corner). The
+floor is the noise bench's estimate of 728 uV, and the spur at 150 kHz is the
+sampler's third harmonic.

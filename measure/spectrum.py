@@ -38,6 +38,18 @@ def coherent(codes, cycles):
     }
 
 
+def levels_db(codes):
+    """Power of each bin in dB against the strongest one, with DC set to the weakest."""
+    codes = numpy.asarray(codes, float)
+    if len(codes) < 64:
+        raise SpectrumError(f"{len(codes)} codes are too few for a spectrum")
+    power = numpy.abs(numpy.fft.rfft(codes - codes.mean())) ** 2
+    power[0] = power[1:].min()
+    if power.max() <= 0:
+        raise SpectrumError("the record is flat")
+    return 10 * numpy.log10(power / power.max())
+
+
 def code_density(codes, step, trim=0.01):
     """DNL and INL in units of step from a sine's histogram on a grid of that step.
 

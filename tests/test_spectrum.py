@@ -50,6 +50,18 @@ class Coherent(unittest.TestCase):
             spectrum.coherent(codes[:10], 3)
 
 
+class Levels(unittest.TestCase):
+    def test_tone_and_spur(self):
+        level = spectrum.levels_db(tone(spurs=[(3, -40)]))
+        self.assertAlmostEqual(level[205], 0.0, places=6)
+        self.assertAlmostEqual(level[615], -40.0, places=3)
+        self.assertEqual(int(numpy.argmax(level)), 205)
+
+    def test_flat_record_fails(self):
+        with self.assertRaises(spectrum.SpectrumError):
+            spectrum.levels_db(numpy.full(4096, 3.0))
+
+
 class CodeDensity(unittest.TestCase):
     def quantised(self, step=10.0, points=200000, cycles=40001):
         angle = 2 * math.pi * cycles * numpy.arange(points) / points

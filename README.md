@@ -118,6 +118,7 @@ stage 1, and prints `signoff/pending`. The other targets are:
 | `make cal` | calibrates the model with the engine in Icarus and prints the converged radices; `PLUSARGS="+ra1=1.76 +ra2=1.88 +vin=0.003"` sets the model and its held input |
 | `make model-check CORNER=ff_1v10_85` | the model bench at one corner: block runs, the converter's stage-1 gain, the model calibrated by the engine, SNDR and SFDR |
 | `make sndr CORNER=ff_1v10_85` | a 65536-point model spectrum and a code-density DNL and INL, recorded in doc/sndr/CORNER.txt, failures too |
+| `make doc/sndr/ff_1v10_85.png` | the spectrum of the last `make sndr` at that corner, drawn with matplotlib (`python3 -m pip install matplotlib`) |
 | `make calflow` | the engine through the stock OpenROAD flow into build/calflow, with its slack and violations (about 13 minutes on 2 cores) |
 
 The crossed corners (ss at 85 C, ff at -20 C and 0.95 V, sf, fs, and the
