@@ -53,17 +53,17 @@ unit:
 	$(PYTHON) -m unittest discover -s tests
 
 # WHOLE CHECK
-# The drawn block's configuration is short and runs on two cores beside the converter's.
-DRAWN := $(filter-out $(CONFIG),$(CONFIGS))
+# The other configurations are short and run one after another on two cores beside the converter's.
+OTHERS := $(filter-out $(CONFIG),$(CONFIGS))
 
 test: seq controls seq-test unit build/layout/babra_mdac1.gds
-	status=0; jobs=""; \
-	for config in $(DRAWN); do \
-	  signoff run -j 2 $$config > build/$$(basename $$config .toml).log 2>&1 & jobs="$$jobs $$!"; \
-	done; \
+	status=0; \
+	( others=0; for config in $(OTHERS); do \
+	    signoff run -j 2 $$config > build/$$(basename $$config .toml).log 2>&1 || others=1; \
+	  done; exit $$others ) & others=$$!; \
 	signoff run $(CONFIG) || status=1; \
-	for job in $$jobs; do wait $$job || status=1; done; \
-	for config in $(DRAWN); do cat build/$$(basename $$config .toml).log; done; \
+	wait $$others || status=1; \
+	for config in $(OTHERS); do cat build/$$(basename $$config .toml).log; done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 # ONE CORNER

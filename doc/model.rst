@@ -200,6 +200,12 @@ the ngspice runs, in seconds:
      - 1861.6
      - 1266.9
 
+In make test on a clean clone of commit 20a2e1c, with every bench of the
+converter beside it, the bench gave the same ra1_agree_pct, sndr_db and
+sfdr_db at all three corners as the table (16384 codes), and took 1645 s,
+1902 s and 1371 s of ngspice CPU time at tt_1v00_27, ss_0v95_m20 and
+ff_1v10_85, the converter run 582 s, 630 s and 577 s of them.
+
 The model step in Icarus took 32.8 s at tt_1v00_27 with 16384 codes, and
 make sndr took about 110 s a corner. modelgain took 197 s at tt_1v00_27
 (gain2 1.8162), and 199 s with the CM2 fault applied to a copy (gain2 2.1025,

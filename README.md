@@ -51,7 +51,7 @@ in `signoff/pending` with its reason.
 | Stage-2 gain that the model takes (1.75 to 1.90, project row) | 1.8162 | 1.8169 | 1.8138 | modelgain, gain2 | met |
 | Calibration testbench failures (0) | 0 | | | calbench, failures | met |
 | Engine outputs unknown after reset (0) | 0 | | | calreset, unknown_outputs | met |
-| Engine after the stock OpenROAD flow: route violations (0), worst setup and hold slack at the slow and fast corners with a 5 % derate, ns | 0, +8.31, +0.093 | | | calflow | met |
+| Engine after the stock OpenROAD flow: route violations (0), worst setup and hold slack at the slow and fast corners with a 5 % derate, ns | 0, +8.29, +0.109 | | | calflow | met |
 
 The calibration engine (rtl/babra_cal.sv) and the real-number model
 (rtl/babra_adc_model.sv) are described in the datasheet's Calibration section
@@ -61,7 +61,7 @@ the whole transistor converter. The calibrated SNDR misses its row at every
 corner, because the model carries the noise bench's estimate (632 uV at
 tt_1v00_27), which alone keeps a full-scale sine below 55 dB. The planted
 update-sign fault of the engine is caught by cal_bench, and twelve CM2 units
-in stage 2 by model_gain_stg2.
+in stage 2 by model_gain_stg2 (signoff/babra_gain.toml).
 
 Each MDAC now sends two of the 40 units on its input straight to the summing
 node (Cx). They carry the signal but no reference, so they balance the
@@ -76,8 +76,8 @@ the fast corner").
 The cmpos deck runs at reltol 5e-5, because at 1e-4 a latch that
 regenerates slowly from balanced inputs while its comparator stores stopped
 single runs on 'timestep too small'. The adc deck, which stopped at
-tt_1v00_27 at 2e-4, runs at 5e-5 as well. The adc runs took 3146 s
-(tt), 3548 s (ss) and 3134 s (ff) of analysis, three at once beside the
+tt_1v00_27 at 2e-4, runs at 5e-5 as well. The adc runs took 3087 s
+(tt), 3495 s (ss) and 3051 s (ff) of analysis, three at once beside the
 other benches.
 
 The settle bench drives stage 1's controls from the sequencer's gate netlist
@@ -107,9 +107,11 @@ make test
 
 It rebuilds the sequencer netlist from its RTL, runs the sequencer's
 self-checking testbench on the RTL and the gate netlist, runs the measurement
-tests, draws the stage-1 MDAC, then runs `signoff run` on both configurations,
-signoff/babra.toml for the converter and signoff/babra_mdac1.toml for the drawn
-stage 1, and prints `signoff/pending`. The other targets are:
+tests, draws the stage-1 MDAC, then runs `signoff run` on every configuration:
+signoff/babra.toml for the converter, and on two cores beside it, one after the
+other, signoff/babra_gain.toml for the stage-2 gain that the model takes with
+its planted CM2 fault, and signoff/babra_mdac1.toml for the drawn stage 1. It
+prints `signoff/pending` last. The other targets are:
 
 | Command | What it does |
 |---|---|
