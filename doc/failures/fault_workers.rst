@@ -26,6 +26,6 @@ Fix
 
 The CM2 fault and its row model_gain_stg2 moved, with the modelgain bench, to
 signoff/babra_gain.toml, which make test runs on two cores beside the
-converter's configuration, after signoff/babra_mdac1.toml. signoff/babra.toml
+converter's configuration, ahead of signoff/babra_mdac1.toml. signoff/babra.toml
 keeps the comparator and update-sign faults, so the comparator fault has four
 workers.
