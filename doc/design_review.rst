@@ -456,7 +456,8 @@ sequencer testbench read against the datasheet.
      - low
      - adc_runtime stays pending until the run takes 20 minutes alone. The
        CM2 fault is aimed at modelgain, which runs the stage-2 block run of
-       the model bench alone, under the project row model_gain_stg2.
+       the model bench alone, under the project row model_gain_stg2 in
+       signoff/babra_gain.toml.
      - adc logs its analysis time; modelgain with the CM2 patch reads a
        stage-2 gain of 2.10 at tt_1v00_27
    * - S1
