@@ -27,9 +27,12 @@ radices are measured with forced frames and the code is rebuilt with them.
 The whole converter runs in transistors at three corners, with stage 1
 simulated from the extraction of its layout and the other blocks from their
 schematics (junction areas and estimated wire loads). Figures are from
-`make test` on a clean clone of commit 2ba579f (71 minutes on 8 cores); the
-commits after it change documents and signoff/pending only. Every miss stands
-in `signoff/pending` with its reason.
+`make test` on a clean clone of commit 20a2e1c (117 minutes on 8 cores, see
+adc_runtime in `signoff/pending`). The commits after it change documents, the
+calibration testbenches' shared include (calbench reran with no failure), a
+spectrum plot, calflow's time limit, and move the CM2 fault with its row to
+signoff/babra_gain.toml, which passed on its own (SIGNOFF PASS, 6.5 minutes on
+3 cores). Every miss stands in `signoff/pending` with its reason.
 
 | Row (limit) | tt_1v00_27 | ss_0v95_m20 | ff_1v10_85 | Bench, figure | Status |
 |---|---|---|---|---|---|
