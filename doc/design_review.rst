@@ -385,8 +385,9 @@ sequencer testbench read against the datasheet.
      - Not built: no seqtime bench exists, and adc runs the sequencer's gate
        netlist for ten frames instead of its RTL through d_cosim. The run
        took 3134 to 3548 s at reltol 5e-5 (pending adc_runtime).
-     - adc logs its analysis time at every corner; make test took 71 minutes
-       on 8 cores on 2ba579f
+     - adc logs its analysis time at every corner; make test took 117
+       minutes on 8 cores on 20a2e1c (note "Planted faults sharing the
+       workers")
    * - E10
      - At ff_1v10_85 the adc deck stopped at 5.635 us, 4.9 ns after PH1 rose,
        with every PSP instance NaN, while FBIT fell through 1 kohm. A capture
