@@ -35,24 +35,29 @@ def children_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def run(name, sources, figure_name, folder, plusargs=()):
-    """Compile with iverilog, run vvp in folder, echo its output and return the figure."""
+def compile_sources(sources, image):
+    """Compile the sources, relative to the project or under $PDK_ROOT, into image; warnings go beside it."""
     paths = [os.path.expandvars(path) if os.path.isabs(os.path.expandvars(path))
              else os.path.join(ROOT, path) for path in sources]
     for path in paths:
         if not os.path.isfile(path):
             raise BenchError(f"missing source {path}")
-    os.makedirs(folder, exist_ok=True)
-    image = os.path.join(folder, f"{name}.vvp")
-
-    before = children_cpu()
     compiled = subprocess.run(["iverilog", "-g2012", "-DFUNCTIONAL", "-I", os.path.join(ROOT, "tests/cal"), "-o", image] + paths,
                               capture_output=True, text=True)
-    with open(os.path.join(folder, f"{name}.warnings"), "w") as log:
+    with open(os.path.splitext(image)[0] + ".warnings", "w") as log:
         log.write(compiled.stderr)
     if compiled.returncode != 0:
         sys.stderr.write(compiled.stderr)
         raise BenchError(f"iverilog failed with status {compiled.returncode}")
+
+
+def run(name, sources, figure_name, folder, plusargs=()):
+    """Compile with iverilog, run vvp in folder, echo its output and return the figure."""
+    os.makedirs(folder, exist_ok=True)
+    image = os.path.join(folder, f"{name}.vvp")
+
+    before = children_cpu()
+    compile_sources(sources, image)
     compile_cpu = children_cpu() - before
 
     before = children_cpu()

@@ -8,6 +8,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(ROOT, "measure"))
+import icarus_bench  # noqa: E402
 import model  # noqa: E402
 import noise  # noqa: E402
 import radix  # noqa: E402
@@ -37,7 +38,7 @@ PARTS = {"all": ("converter", "noise", "thd", "radix", "settle"), "gain2": ("rad
 # A line of this form in an ngspice log voids the run.
 FAILED = re.compile(r"^(error|fatal)|timestep too small|simulation\(s\) aborted", re.IGNORECASE)
 
-MODEL_SOURCES = ["rtl/babra_seq.sv", "rtl/babra_adc_model.sv", "rtl/babra_cal.sv", "benches/model_tb.sv"]
+MODEL_SOURCES = icarus_bench.MODEL + ["rtl/babra_cal.sv", "benches/model_tb.sv"]
 TONE = {"points": 16384, "cycles": 819}     # 49.99 kHz at 1 MS/s
 
 
@@ -196,16 +197,11 @@ def measure_blocks(names, base):
 
 # MODEL IN ICARUS
 def compile_model(base):
-    for source in MODEL_SOURCES:
-        if not os.path.exists(os.path.join(ROOT, source)):
-            raise BenchError(f"{source} does not exist")
     program = os.path.abspath(os.path.join(base, "model.vvp"))
-    command = ["iverilog", "-g2012", "-DFUNCTIONAL", "-o", program,
-               os.path.join(STDCELL, "verilog", "sg13g2_stdcell.v"), os.path.join(STDCELL, "verilog", "sg13g2_udp.v")]
-    command += [os.path.join(ROOT, source) for source in MODEL_SOURCES]
-    done = subprocess.run(command, capture_output=True, text=True)
-    if done.returncode != 0:
-        raise BenchError(f"iverilog failed: {done.stderr.strip()[-2000:]}")
+    try:
+        icarus_bench.compile_sources(MODEL_SOURCES, program)
+    except icarus_bench.BenchError as error:
+        raise BenchError(str(error)) from None
     return program
 
 
